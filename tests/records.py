@@ -1,0 +1,48 @@
+"""Synthetic bench records with known answers, in the shape the benches write."""
+import numpy as np
+
+VDD = 1.2
+STEP = 5e-9
+CHOP_START = 12.25e-6  # first chopper edge, after calibration
+
+
+def chop_wave(time, start=CHOP_START, swapped=False):
+    """Chopper clock: low (phase A) from start, toggling every 1 us, low before start."""
+    phase = np.floor((time - start) / 1e-6).astype(int) % 2 == 1
+    phase = phase ^ swapped
+    return np.where(time >= start, np.where(phase, VDD, 0.0), 0.0)
+
+
+def logic_step(time, at, rising=True):
+    high = time >= at if rising else time < at
+    return np.where(high, VDD, 0.0)
+
+
+def gain_record(gain=20.0, tau=2e-6, ripple=2e-3, invert=False, stop=126.5e-6):
+    """The gain bench: 25, -25, 2.5, -2.5 mV, first-order settling from release, ripple at the chop rate."""
+    time = np.arange(0, stop, STEP)
+    enable_at, release, ready_at = 1e-6, CHOP_START, 30.25e-6
+    changes = [54.5e-6, 78.5e-6, 102.5e-6]
+    levels = [25e-3, -25e-3, 2.5e-3, -2.5e-3]
+    source = np.select([time < changes[0], time < changes[1], time < changes[2]], levels[:3], levels[3])
+    target = gain * source * (-1 if invert else 1)
+    output = np.zeros_like(time)
+    value = 0.0
+    for index in range(1, time.size):
+        if time[index] >= release:
+            value += (target[index] - value) * STEP / tau
+        output[index] = value
+    chop = chop_wave(time)
+    output += np.where(time >= release, ripple / 2 * np.sin(2 * np.pi * (time - CHOP_START) / 2e-6), 0.0)
+    return {
+        "time": time,
+        "v(en)": logic_step(time, enable_at),
+        "v(ready)": logic_step(time, ready_at),
+        "v(xdut.chop)": chop,
+        "v(xdut.cal)": logic_step(time, release, rising=False) * (time >= enable_at),
+        "v(outp)": 0.6 + output / 2,
+        "v(outn)": 0.6 - output / 2,
+        "v(srcp)": 0.6 + source / 2,
+        "v(srcn)": 0.6 - source / 2,
+        "i(vdd)": np.full_like(time, -100e-6),
+    }

@@ -1,0 +1,147 @@
+import numpy as np
+import pytest
+
+from cupchop import measure
+from tests import records
+from benches.gain_post import gain_figures
+
+VDD = records.VDD
+
+
+def sine_record(offset=1e-3, amplitude=5e-3, periods=12):
+    time = np.arange(0, periods * 2e-6, 1e-9)
+    chop = records.chop_wave(time, start=0.5e-6)
+    differential = offset + amplitude * np.sin(2 * np.pi * time / 2e-6)
+    return time, chop, differential
+
+
+def test_sine_offset_and_ripple_known_answer():
+    time, chop, differential = sine_record(offset=1e-3, amplitude=5e-3)
+    spans = measure.periods(time, chop, VDD, 0, time[-1])
+    assert len(spans) == 11
+    assert measure.offset_uv(time, differential, spans) == pytest.approx(1e-3 / 20 * 1e6, rel=1e-3)
+    assert measure.worst_ripple_mvpp(time, differential, spans) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_offset_needs_eight_periods():
+    time, chop, differential = sine_record(periods=6)
+    spans = measure.periods(time, chop, VDD, 0, time[-1])
+    with pytest.raises(measure.MeasureError, match="8 needed"):
+        measure.offset_uv(time, differential, spans)
+
+
+def test_worst_ripple_in_both_orders():
+    time = np.arange(0, 8e-6, 1e-9)
+    chop = records.chop_wave(time, start=0.5e-6)
+    small = 1e-3 * np.sin(2 * np.pi * time / 2e-6)
+    large = 4e-3 * np.sin(2 * np.pi * time / 2e-6)
+    spans = measure.periods(time, chop, VDD, 0, time[-1])
+    early = np.where(time < 4.5e-6, large, small)
+    late = np.where(time < 4.5e-6, small, large)
+    assert measure.worst_ripple_mvpp(time, early, spans) == pytest.approx(8.0, rel=1e-2)
+    assert measure.worst_ripple_mvpp(time, late, spans) == pytest.approx(8.0, rel=1e-2)
+
+
+def test_worst_gain_in_both_orders():
+    assert measure.worst_gain([19.8, 20.5]) == 20.5
+    assert measure.worst_gain([20.5, 19.8]) == 20.5
+    assert measure.worst_gain([20.1, 19.7]) == 19.7
+    assert measure.worst_gain([19.7, 20.1]) == 19.7
+
+
+def exponential_settle(direction):
+    """Step to direction * 0.5 V with tau = 2 us from t0 = 3 us, chop from 1 us."""
+    time = np.arange(0, 60e-6, 2e-9)
+    chop = records.chop_wave(time, start=1e-6)
+    tau, start, final = 2e-6, 3e-6, 0.5 * direction
+    differential = np.where(time > start, final * (1 - np.exp(-(time - start) / tau)), 0.0)
+    return time, chop, differential, tau, start, final
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_settle_time_known_step(direction):
+    time, chop, differential, tau, start, final = exponential_settle(direction)
+    spans = measure.periods(time, chop, VDD, 1e-6, time[-1])
+    found = measure.settle_time(time, differential, spans, enable=0.0)
+
+    # Independent answer: the mean of exp over a period, solved for the 0.1 % band
+    edges = np.array([a for a, _ in spans])
+    mean_error = np.array([
+        -final * tau * (np.exp(-(max(a, start) - start) / tau) - np.exp(-(b - start) / tau)) / (b - a)
+        + (final * (min(b, start) - a) / (b - a) if a < start else 0)
+        for a, b in spans])
+    outside = np.flatnonzero(np.abs(mean_error) > 1e-3 * abs(final))
+    expected = spans[outside[-1]][1]
+    assert found == pytest.approx(expected, abs=1e-9)
+    # about start + tau * ln(1000), to within a period
+    assert abs(found - (start + tau * np.log(1000))) < 2e-6
+    assert edges.size > 20
+
+
+def test_settle_time_fails_when_unsettled():
+    time, chop, differential, *_ = exponential_settle(1)
+    spans = measure.periods(time, chop, VDD, 1e-6, 14e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settle_time(time, differential, spans, enable=0.0)
+
+
+def test_period_grid_extends_back_to_enable():
+    time = np.arange(0, 20e-6, 1e-9)
+    chop = records.chop_wave(time, start=6.5e-6)
+    grid = measure.period_grid(time, chop, VDD, 1e-6, 20e-6)
+    assert grid[0][0] == pytest.approx(1.5e-6, abs=2e-9)
+    assert all(b - a == pytest.approx(2e-6, abs=2e-9) for a, b in grid)
+
+
+def test_wrong_chop_rate_fails():
+    time = np.arange(0, 20e-6, 1e-9)
+    chop = np.where(np.floor(time / 0.5e-6) % 2 == 1, VDD, 0.0)
+    with pytest.raises(measure.MeasureError, match="not 2 us"):
+        measure.periods(time, chop, VDD, 0, time[-1])
+
+
+def test_gain_record_known_answer():
+    figures = gain_figures(records.gain_record(gain=20.0), VDD)
+    assert figures["gain_vv"] == pytest.approx(20.0, abs=0.02)
+    assert figures["fs_error_pct"] < 0.1
+    assert figures["power_uw"] == pytest.approx(120.0, rel=1e-3)
+    assert 12.25 + 2 * np.log(1000) - 2 < figures["settle_us"] < 12.25 + 2 * np.log(1000) + 2
+
+
+def test_gain_factor_of_two_is_seen():
+    figures = gain_figures(records.gain_record(gain=10.0), VDD)
+    assert figures["gain_vv"] == pytest.approx(10.0, abs=0.02)
+    assert figures["fs_error_pct"] == pytest.approx(50.0, abs=0.2)
+
+
+def test_swapped_output_phase_reads_negative_gain():
+    figures = gain_figures(records.gain_record(invert=True), VDD)
+    assert figures["gain_vv"] == pytest.approx(-20.0, abs=0.02)
+    assert figures["fs_error_pct"] > 150
+
+
+def test_unchopped_output_is_caught():
+    """Output chopper in the wrong phase: the signal stays modulated, so the mean is near zero and the ripple huge."""
+    record = records.gain_record()
+    modulated = np.where(record["v(xdut.chop)"] > VDD / 2, 1, -1) * (record["v(outp)"] - record["v(outn)"])
+    record["v(outp)"], record["v(outn)"] = 0.6 + modulated / 2, 0.6 - modulated / 2
+    figures = gain_figures(record, VDD)
+    assert abs(figures["gain_vv"]) < 2
+    time = record["time"]
+    spans = measure.periods(time, record["v(xdut.chop)"], VDD, 30.25e-6, 54e-6)
+    assert measure.worst_ripple_mvpp(time, modulated, spans) > 900
+
+
+def test_missing_vector_fails():
+    record = records.gain_record()
+    del record["v(xdut.chop)"]
+    with pytest.raises(measure.MeasureError, match="no vector"):
+        gain_figures(record, VDD)
+
+
+def test_wrong_schedule_fails():
+    record = records.gain_record()
+    record["v(srcp)"] = record["v(srcp)"] * 0 + 0.6
+    record["v(srcn)"] = record["v(srcn)"] * 0 + 0.6
+    with pytest.raises(measure.MeasureError, match="schedule"):
+        gain_figures(record, VDD)
