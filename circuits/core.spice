@@ -17,9 +17,9 @@ xvg vss vgp vgn vcmi vgr vg_bias
 xchfb vdd vss outp outn fbp fbn cfa cfab cfb cfbb chopper_fb
 
 * first stage with its trim
-xota vdd vss vgp vgn o1p o1n ib_g1 fl fr vcmc o1r o1rb ben benb ota
-xcmfb vdd vss o1p o1n vsg_ref vcmc cmfb
-xdac vdd vss fl fr dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b trim_dac
+xota vdd vss vgp vgn o1p o1n ib_g1 fl fr vcmc o1r o1rb ben benb vbn ibdac ota
+xcmfb vdd vss o1p o1n vsg_ref vcmc vbn cmfb
+xdac vdd vss fl fr dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b ibdac benb trim_dac
 xcmp vdd vss o1p o1n cclk cmp comparator
 
 * output chopper and second stage

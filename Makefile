@@ -1,0 +1,36 @@
+# cupchop build, benches and tests
+PYTHON ?= python3
+CONFIG := signoff/cupchop.toml
+CORNER ?= tt
+
+.PHONY: all setup rtl netlists wake gain test signoff clean
+
+all: rtl netlists
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+include mk/rtl.mk
+
+netlists:
+	$(PYTHON) circuits/gen_cap_array.py
+
+# main job: one wake at the typical corner
+wake: setup all
+	signoff sim $(CONFIG) wake --corner $(CORNER)
+
+gain: setup all
+	signoff sim $(CONFIG) gain --corner $(CORNER)
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

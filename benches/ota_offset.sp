@@ -1,0 +1,111 @@
+G1 with its trim DAC in bench DC feedback, code swept
+
+.param vcmi=0.3
+* vsg_ref at its low end for 1.08 V and its high end for 1.32 V
+.param vref='0.75+1.8333*(vdd-1.2)'
+
+* supplies and controls
+vdd vdd 0 {vdd}
+vss vss 0 0
+iib ib 0 5u
+ven bias_en 0 {vdd}
+venb bias_enb 0 0
+vrst o1r 0 0
+vrstb o1rb 0 {vdd}
+vref vsg_ref 0 {vref}
+
+* trim code from one bench source
+vcode code 0 32
+bt0 t0 0 v='{vdd}*(floor(v(code)+0.5)-2*floor(floor(v(code)+0.5)/2))'
+bt1 t1 0 v='{vdd}*(floor(floor(v(code)+0.5)/2)-2*floor(floor(v(code)+0.5)/4))'
+bt2 t2 0 v='{vdd}*(floor(floor(v(code)+0.5)/4)-2*floor(floor(v(code)+0.5)/8))'
+bt3 t3 0 v='{vdd}*(floor(floor(v(code)+0.5)/8)-2*floor(floor(v(code)+0.5)/16))'
+bt4 t4 0 v='{vdd}*(floor(floor(v(code)+0.5)/16)-2*floor(floor(v(code)+0.5)/32))'
+bt5 t5 0 v='{vdd}*(floor(floor(v(code)+0.5)/32)-2*floor(floor(v(code)+0.5)/64))'
+bt0b t0b 0 v='{vdd}-v(t0)'
+bt1b t1b 0 v='{vdd}-v(t1)'
+bt2b t2b 0 v='{vdd}-v(t2)'
+bt3b t3b 0 v='{vdd}-v(t3)'
+bt4b t4b 0 v='{vdd}-v(t4)'
+bt5b t5b 0 v='{vdd}-v(t5)'
+
+* The loop drives vd until v(o1p) = v(o1n), so the input offset is -v(vd).
+vcm cm 0 {vcmi}
+efb vd 0 o1n o1p 100
+ep sp cm vd 0 0.5
+en sn cm vd 0 -0.5
+rsp sp vgp 50
+rsn sn vgn 50
+
+* device under test
+xota vdd vss vgp vgn o1p o1n ib fl fr vcmc o1r o1rb bias_en bias_enb vbn ibdac ota
+xcmfb vdd vss o1p o1n vsg_ref vcmc vbn cmfb
+xdac vdd vss fl fr t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b ibdac bias_enb trim_dac
+ccmpp o1p 0 15f
+ccmpn o1n 0 15f
+
+.control
+set noaskquit
+set failed = 0
+let best = 1
+let bestcode = -1
+
+* sweep, keeping the smallest |vos|
+let code = 0
+while code < 64
+  alter vcode dc = code
+  op
+  let vos = -v(vd)
+  if abs(v(o1p) - v(o1n)) > 0.01
+    set failed = 1
+  end
+  if abs(v(o1p) + v(o1n) - 2*v(vsg_ref)) > 0.2
+    set failed = 1
+  end
+  if code = 32
+    set vos32 = "$&vos"
+  end
+  if abs(vos) < abs(best)
+    let best = vos
+    let bestcode = code
+  end
+  let code = code + 1
+end
+
+* Headroom is the smallest Vds - Vdsat of the output stacks at code 32,
+* sinks, NMOS and PMOS cascodes and both PMOS source groups.
+alter vcode dc = 32
+op
+let hsink = v(fl) - @n.xota.xnsk1.nsg13_lv_nmos[vdss]
+let hcasn = v(o1n) - v(fl) - @n.xota.xncs1.nsg13_lv_nmos[vdss]
+let hcasp = v(xota.sl) - v(o1n) - abs(@n.xota.xpcs1.nsg13_lv_pmos[vdss])
+let hsrcf = v(vdd) - v(xota.sl) - abs(@n.xota.xpsf1.nsg13_lv_pmos[vdss])
+let hsrcc = v(vdd) - v(xota.sl) - abs(@n.xota.xpsc1.nsg13_lv_pmos[vdss])
+let head = hsink
+if hcasn < head
+  let head = hcasn
+end
+if hcasp < head
+  let head = hcasp
+end
+if hsrcf < head
+  let head = hsrcf
+end
+if hsrcc < head
+  let head = hsrcc
+end
+let headm = head*1e3
+let vo1cm = (v(o1p) + v(o1n))/2*1e3
+echo "headroom_mv: sink $&hsink ncas $&hcasn pcas $&hcasp src $&hsrcf srcc $&hsrcc"
+echo "o1_cm_mv = $&vo1cm"
+echo "best_code = $&bestcode"
+
+if $failed = 0
+  let before = $vos32*1e3
+  let after = best*1e6
+  echo "vos_before_mv = $&before"
+  echo "vos_after_uv = $&after"
+  echo "o1_headroom_mv = $&headm"
+end
+.endc
+.end
