@@ -32,7 +32,7 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 {vdd}
 
-xcore vdd 0 inp inn outp outn fbsp fbsn vcmc_drv vcmc vgp vgn iref chop blank cal vg_rst o1_rst out_rst
+xcore vdd 0 inp inn outp outn fbsp fbsn vcmc_drv vcmc vcms_drv vcms vgp vgn iref chop blank cal vg_rst o1_rst out_rst
 + bias_en cmp_clk t0 t1 t2 t3 t4 t5 cmp core_open
 cloadp outp 0 2p
 cloadn outn 0 2p
@@ -49,6 +49,11 @@ vinjn injn 0 dc 0 ac 0
 lbrkc vcmc_drv vcmc 1e9
 cinjc injc vcmc 1
 vinjc injc 0 dc 0 ac 0
+
+* G2 common-mode loop break
+lbrkg vcms_drv vcms 1e9
+cinjg injg vcms 1
+vinjg injg 0 dc 0 ac 0
 
 * bench DC path, phase A polarity: outn to vgp, outp to vgn
 rdcp outn dcp 20meg noisy=0
@@ -78,10 +83,21 @@ ac dec 40 100 1g
 write loop_cm1.raw v(vcmc_drv) v(vcmc)
 alter vinjc ac = 0
 
+* G2 common-mode loop
+alter vinjg ac = 1
+ac dec 40 100 1g
+write loop_cm2.raw v(vcms_drv) v(vcms)
+alter vinjg ac = 0
+
 * closed-loop bandwidth, loops closed
 alter lbrkp = 1e-9
 alter lbrkn = 1e-9
 alter lbrkc = 1e-9
+alter lbrkg = 1e-9
+alter cinjg = 1e-18
+alter cinjp = 1e-18
+alter cinjn = 1e-18
+alter cinjc = 1e-18
 alter vsrcp ac = 0.5
 alter vsrcn ac = -0.5
 ac dec 40 100 100meg
@@ -89,6 +105,7 @@ write loop_closed.raw v(outp) v(outn) v(srcp) v(srcn)
 alter vsrcp ac = 0
 alter vsrcn ac = 0
 alter lbrkc = 1e9
+alter cinjc = 1
 
 * G1 common-mode loop in the calibration state: output chopper open, virtual grounds and outputs reset
 alter vcal dc = $&vdd

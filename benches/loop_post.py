@@ -20,14 +20,12 @@ def loop_figures(record, vdd):
     returned = vector(differential, "v(fbsp)") - vector(differential, "v(fbsn)")
     figures = {"pm_diff_deg": phase_margin(frequency, -drive / returned)}
 
-    margins = []
-    for name in ("loop_cm1.raw", "loop_cm1_cal.raw"):
+    for figure, name, drive, returned in (("pm_cm1_deg", "loop_cm1.raw", "v(vcmc_drv)", "v(vcmc)"),
+                                          ("pm_cm1_cal_deg", "loop_cm1_cal.raw", "v(vcmc_drv)", "v(vcmc)"),
+                                          ("pm_cm2_deg", "loop_cm2.raw", "v(vcms_drv)", "v(vcms)")):
         cm = rawfile.read(folder / name)
-        loop = -vector(cm, "v(vcmc_drv)") / vector(cm, "v(vcmc)")
-        margins.append(phase_margin(vector(cm, "frequency").real, loop))
-    figures["pm_cm1_deg"] = margins[0]
-    figures["pm_cm1_cal_deg"] = margins[1]
-    figures["pm_cm_deg"] = min(margins)
+        figures[figure] = phase_margin(vector(cm, "frequency").real, -vector(cm, drive) / vector(cm, returned))
+    figures["pm_cm_deg"] = min(figures["pm_cm1_deg"], figures["pm_cm1_cal_deg"], figures["pm_cm2_deg"])
 
     closed = rawfile.read(folder / "loop_closed.raw")
     gain = (vector(closed, "v(outp)") - vector(closed, "v(outn)")) / (vector(closed, "v(srcp)") - vector(closed, "v(srcn)"))

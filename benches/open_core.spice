@@ -1,8 +1,9 @@
 * Bench-only copy of circuits/core.spice with its loops opened, for the loop and noise benches.
 * The signal loop opens between the G2 outputs (outp, outn) and the feedback chopper
-* (fbsp, fbsn), the G1 common-mode loop between cmfb (vcmc_drv) and the ota (vcmc).
+* (fbsp, fbsn), the G1 common-mode loop between cmfb (vcmc_drv) and the ota (vcmc), and the
+* G2 common-mode loop between its output sense (vcms_drv) and its CMFB amplifier (vcms).
 * tests/test_netlists.py keeps its instances equal to the core's.
-.subckt core_open vdd vss inp inn outp outn fbsp fbsn vcmc_drv vcmc vgp vgn iref chop blank cal
+.subckt core_open vdd vss inp inn outp outn fbsp fbsn vcmc_drv vcmc vcms_drv vcms vgp vgn iref chop blank cal
 + vg_rst o1_rst out_rst bias_en cmp_clk t0 t1 t2 t3 t4 t5 cmp
 
 xdrv vdd vss chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk t0 t1 t2 t3 t4 t5
@@ -18,5 +19,5 @@ xcmfb vdd vss o1p o1n vsg_ref vcmc_drv vbn cmfb
 xdac vdd vss fl fr dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b ibdac benb trim_dac
 xcmp vdd vss o1p o1n cclk cmp comparator
 xchout vdd vss o1p o1n g2p g2n coa coab cob cobb chopper_out
-xg2 vdd vss g2p g2n outp outn vsg_ref vocm ib_g2 outr outrb stage2
+xg2 vdd vss g2p g2n outp outn vsg_ref vocm ib_g2 outr outrb vcms_drv vcms stage2
 .ends core_open

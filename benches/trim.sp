@@ -39,22 +39,20 @@ cloadn outn 0 2p
 .control
 save v(outp) v(outn)
 let gains = vector(3)
-let codes = vector(3)
-let codes[0] = 0
-let codes[1] = 32
-let codes[2] = 63
 let index = 0
-while index < 3
-  alterparam code = $&codes[$&index]
+foreach code 0 32 63
+  alterparam code = $code
   reset
   tran 5n 45u 0 10n
-  meas tran vhigh avg v(outp,outn) from=17u to=25u
-  meas tran vlow avg v(outp,outn) from=37u to=45u
-  let gains[index] = (vhigh - vlow) / 50m
-  echo "gain_code$&codes[$&index] = $&gains[$&index]"
-  destroy all
-  let index = index + 1
+  let vdiff = v(outp) - v(outn)
+  meas tran vhigh avg vdiff from=17u to=25u
+  meas tran vlow avg vdiff from=37u to=45u
+  let gain = (vhigh - vlow) / 50m
+  echo "gain_code$code = $&gain"
+  let const.gains[const.index] = gain
+  let const.index = const.index + 1
 end
+setplot const
 let shift = 100 * (vecmax(gains) - vecmin(gains)) / mean(gains)
 echo "gain_shift_pct = $&shift"
 .endc

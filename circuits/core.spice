@@ -24,5 +24,5 @@ xcmp vdd vss o1p o1n cclk cmp comparator
 
 * output chopper and second stage
 xchout vdd vss o1p o1n g2p g2n coa coab cob cobb chopper_out
-xg2 vdd vss g2p g2n outp outn vsg_ref vocm ib_g2 outr outrb stage2
+xg2 vdd vss g2p g2n outp outn vsg_ref vocm ib_g2 outr outrb vcms vcms stage2
 .ends core

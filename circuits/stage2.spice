@@ -1,5 +1,5 @@
 * cupchop second stage (G2) with Miller compensation and resistive CMFB
-.subckt stage2 vdd vss g2p g2n outp outn vsg_ref vocm ib outr outrb
+.subckt stage2 vdd vss g2p g2n outp outn vsg_ref vocm ib outr outrb cms cmi
 
 * input pair, 15 uA a side
 xmp_a outn g2p vdd vdd sg13_lv_pmos w=40u l=2u ng=8
@@ -22,16 +22,17 @@ xmp_ib ib ib vdd vdd sg13_lv_pmos w=2u l=2u ng=2
 xw_ib ib vss cparasitic c=5f
 
 * common-mode sense
-xrs_p outp vcms vss rhigh w=0.5u l=735u
-xrs_n outn vcms vss rhigh w=0.5u l=735u
-xcs_p outp vcms cap_cmim w=8u l=8u
-xcs_n outn vcms cap_cmim w=8u l=8u
-xw_cs vcms vss cparasitic c=10f
+* The sense output (cms) and the CMFB input (cmi) are joined by the core; the loop bench opens them.
+xrs_p outp cms vss rhigh w=0.5u l=735u
+xrs_n outn cms vss rhigh w=0.5u l=735u
+xcs_p outp cms cap_cmim w=8u l=8u
+xcs_n outn cms cap_cmim w=8u l=8u
+xw_cs cms vss cparasitic c=10f
 
 * CMFB amplifier, 2.5 uA tail
 * The vocm side drives the load diode, so a rising output common mode raises the load current.
 xmp_t ct ib vdd vdd sg13_lv_pmos w=1u l=2u
-xmp_c1 nd1 vcms ct vdd sg13_lv_pmos w=20u l=2u ng=4
+xmp_c1 nd1 cmi ct vdd sg13_lv_pmos w=20u l=2u ng=4
 xmp_c2 ncm vocm ct vdd sg13_lv_pmos w=20u l=2u ng=4
 xmn_d1 nd1 nd1 vss vss sg13_lv_nmos w=1.67u l=5u
 xmn_d2 ncm ncm vss vss sg13_lv_nmos w=1.67u l=5u

@@ -3,7 +3,8 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-OPENED = {"xchfb": {"outp": "fbsp", "outn": "fbsn"}, "xcmfb": {"vcmc": "vcmc_drv"}}
+# instance: {port position: net in the opened copy}
+OPENED = {"xchfb": {2: "fbsp", 3: "fbsn"}, "xcmfb": {5: "vcmc_drv"}, "xg2": {11: "vcms_drv"}}
 
 
 def instances(path, name):
@@ -17,5 +18,5 @@ def test_open_core_matches_core():
     opened = instances(ROOT / "benches/open_core.spice", "core_open")
     assert core.keys() == opened.keys()
     for name, words in core.items():
-        renamed = [OPENED.get(name, {}).get(word, word) for word in words]
+        renamed = [OPENED.get(name, {}).get(index, word) for index, word in enumerate(words)]
         assert opened[name] == renamed, name
