@@ -3,9 +3,9 @@ PYTHON ?= python3
 CONFIG := signoff/cupchop.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl netlists wake gain test signoff clean
+.PHONY: all setup rtl gates netlists wake gain test signoff clean
 
-all: rtl netlists
+all: rtl gates netlists
 
 setup: build/.setup
 
@@ -15,6 +15,12 @@ build/.setup: requirements.txt
 	touch $@
 
 include mk/rtl.mk
+
+# controller as kit standard cells, for the standby bench
+gates: build/rtl/cupchop_ctrl_gates.spice
+
+build/rtl/cupchop_ctrl_gates.spice: rtl/cupchop_ctrl.sv scripts/synth_ctrl.sh
+	sh scripts/synth_ctrl.sh
 
 netlists:
 	$(PYTHON) circuits/gen_cap_array.py

@@ -5,10 +5,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import numpy as np  # noqa: E402
+
 from cupchop import measure  # noqa: E402
 from cupchop.benchio import main, vector  # noqa: E402
 
 TAIL = 4
+TAIL_CURRENT = "@n.xdut.xcore.xota.xptail.nsg13_lv_pmos[ids]"
 LEVELS = (25e-3, -25e-3, 2.5e-3, -2.5e-3)
 
 
@@ -25,6 +28,18 @@ def segment_means(time, differential, chop, vdd, source, ready_at):
             raise measure.MeasureError(f"level {value * 1e3:.2f} mV holds {len(spans)} whole periods")
         means.append(measure.window_mean(time, differential, spans[-TAIL][0], spans[-1][1]))
     return found, means
+
+
+def startup_time(record, time, start, stop, enable_at):
+    """Enable until the G1 tail current is within 5 % and the o1 and output common modes within 20 mV of final."""
+    tail = abs(vector(record, TAIL_CURRENT))
+    o1_cm = (vector(record, "v(xdut.xcore.o1p)") + vector(record, "v(xdut.xcore.o1n)")) / 2
+    out_cm = (vector(record, "v(outp)") + vector(record, "v(outn)")) / 2
+    inside = np.ones(time.size, dtype=bool)
+    for signal, band in ((tail, None), (o1_cm, 20e-3), (out_cm, 20e-3)):
+        final = measure.window_mean(time, signal, start, stop)
+        inside &= np.abs(signal - final) <= (0.05 * final if band is None else band)
+    return measure.entry_time(time, inside, enable_at, hold=0.5e-6) - enable_at
 
 
 def gain_figures(record, vdd):
@@ -46,6 +61,8 @@ def gain_figures(record, vdd):
     grid = measure.period_grid(time, chop, vdd, enable_at, first_stop)
     settle = measure.settle_time(time, differential, grid, enable_at)
 
+    startup = startup_time(record, time, grid[-TAIL][0], grid[-1][1], enable_at)
+
     after_ready = measure.periods(time, chop, vdd, ready_at, time[-1])
     power = measure.mean_power_uw(time, vector(record, "i(vdd)"), vdd, after_ready[0][0], after_ready[-1][1])
 
@@ -58,6 +75,7 @@ def gain_figures(record, vdd):
         "ready_us": (ready_at - enable_at) * 1e6,
         "ready_margin_us": (ready_at - enable_at - settle) * 1e6,
         "power_uw": power,
+        "startup_us": startup * 1e6,
     }
 
 

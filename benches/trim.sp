@@ -1,7 +1,7 @@
 cupchop trim bench: closed-loop gain of the core at trim codes 0, 32 and 63
 * The controls come from bench sources with 1 ns edges in place of the logic:
 * reset until 5 us, then chopping from phase A with a 250 ns blank after every edge.
-* +25 mV until 25 us, then -25 mV; each gain is taken over the last four periods of a level.
+* +25 mV until 17 us, then -25 mV; each gain is taken over the last four periods of a level.
 .param vcm=0.6
 .param code=32
 .include circuits/core.spice
@@ -10,8 +10,8 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 iiref refsup iref dc 5u
 
-vsrcp srcp 0 pwl(0 {vcm+12.5m} 25u {vcm+12.5m} 25.005u {vcm-12.5m})
-vsrcn srcn 0 pwl(0 {vcm-12.5m} 25u {vcm-12.5m} 25.005u {vcm+12.5m})
+vsrcp srcp 0 pwl(0 {vcm+12.5m} 17u {vcm+12.5m} 17.005u {vcm-12.5m})
+vsrcn srcn 0 pwl(0 {vcm-12.5m} 17u {vcm-12.5m} 17.005u {vcm+12.5m})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
@@ -43,10 +43,10 @@ let index = 0
 foreach code 0 32 63
   alterparam code = $code
   reset
-  tran 5n 45u 0 10n
+  tran 5n 29u 0 20n
   let vdiff = v(outp) - v(outn)
-  meas tran vhigh avg vdiff from=17u to=25u
-  meas tran vlow avg vdiff from=37u to=45u
+  meas tran vhigh avg vdiff from=9u to=17u
+  meas tran vlow avg vdiff from=21u to=29u
   let gain = (vhigh - vlow) / 50m
   echo "gain_code$code = $&gain"
   let const.gains[const.index] = gain

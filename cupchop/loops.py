@@ -5,20 +5,26 @@ from .measure import MeasureError
 
 
 def phase_margin(frequency, loop):
-    """Phase margin in degrees of a loop gain whose low-frequency phase is near 0 (negative feedback)."""
+    """Phase margin in degrees at the unity crossing that follows the loop gain's peak.
+
+    The loop gain is taken as minus the returned over the injected signal, so a negative-feedback
+    loop has a phase near 0 where its gain is high. The bench's DC path makes the gain rise at
+    low frequencies, so the search starts at the peak.
+    """
     magnitude = np.abs(loop)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, no crossover to find")
-    below = np.flatnonzero(magnitude <= 1)
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1:
+        raise MeasureError(f"loop gain peaks at {magnitude[peak]:.3g}, no crossover to find")
+    below = np.flatnonzero(magnitude[peak:] <= 1)
     if below.size == 0:
         raise MeasureError("loop gain never falls to 1 in the swept range")
-    index = below[0]
-    phase = np.unwrap(np.angle(loop))
+    index = peak + below[0]
+    phase = np.unwrap(np.angle(loop[peak:index + 1]))
     if abs(phase[0]) > np.pi / 2:
-        raise MeasureError(f"low-frequency loop phase {np.degrees(phase[0]):.0f} deg: the loop is not negative feedback")
+        raise MeasureError(f"loop phase {np.degrees(phase[0]):.0f} deg at the gain peak: not negative feedback")
     fraction = (0 - np.log(magnitude[index - 1])) / (np.log(magnitude[index]) - np.log(magnitude[index - 1]))
-    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return 180.0 + np.degrees(crossing_phase)
+    crossing = phase[-2] + fraction * (phase[-1] - phase[-2])
+    return 180.0 - abs(np.degrees(crossing))
 
 
 def bandwidth(frequency, magnitude, at):

@@ -104,6 +104,21 @@ def settle_time(time, differential, spans, enable, tolerance=1e-3, tail=4):
     return spans[last][1] - enable
 
 
+def entry_time(time, inside, after, hold):
+    """First time at or after 'after' from which a condition holds for at least 'hold' seconds."""
+    start = None
+    for moment, ok in zip(time, inside):
+        if moment < after:
+            continue
+        if not ok:
+            start = None
+        elif start is None:
+            start = moment
+        elif moment - start >= hold:
+            return start
+    raise MeasureError(f"the condition never holds for {hold * 1e6:.2f} us after {after * 1e6:.3f} us")
+
+
 def worst_gain(gains, nominal=GAIN):
     """The gain farthest from nominal, sign kept, so a swapped phase reads negative."""
     gains = list(gains)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cupchop import measure
+from cupchop import loops, measure
 from tests import records
 from benches.gain_post import gain_figures
 
@@ -108,6 +108,21 @@ def test_gain_record_known_answer():
     assert 12.25 + 2 * np.log(1000) - 2 < figures["settle_us"] < 12.25 + 2 * np.log(1000) + 2
 
 
+def test_startup_known_answer():
+    """Tail current rising with tau = 0.5 us reaches 5 % after 0.5 us * ln(20) = 1.50 us."""
+    figures = gain_figures(records.gain_record(), VDD)
+    assert figures["startup_us"] == pytest.approx(0.5 * np.log(20), abs=0.02)
+
+
+def test_entry_time_needs_the_hold():
+    time = np.arange(0, 10e-6, 1e-8)
+    inside = (time > 2e-6) & ((time < 3e-6) | (time > 5e-6))
+    assert measure.entry_time(time, inside, 0.0, hold=0.5e-6) == pytest.approx(2e-6, abs=2e-8)
+    assert measure.entry_time(time, inside, 0.0, hold=1.5e-6) == pytest.approx(5e-6, abs=2e-8)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, inside, 0.0, hold=6e-6)
+
+
 def test_gain_factor_of_two_is_seen():
     figures = gain_figures(records.gain_record(gain=10.0), VDD)
     assert figures["gain_vv"] == pytest.approx(10.0, abs=0.02)
@@ -145,3 +160,46 @@ def test_wrong_schedule_fails():
     record["v(srcn)"] = record["v(srcn)"] * 0 + 0.6
     with pytest.raises(measure.MeasureError, match="schedule"):
         gain_figures(record, VDD)
+
+
+def two_pole_loop(frequency, dc_gain, first, second, sign=1.0):
+    s = 2j * np.pi * frequency
+    return sign * dc_gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_phase_margin_two_pole_known_answer():
+    frequency = np.logspace(1, 9, 4001)
+    loop = two_pole_loop(frequency, 1e4, 100.0, 1e6)
+    # crossing near 1 MHz where the two poles give 45 + a little: solve exactly
+    crossing = frequency[np.argmin(np.abs(np.abs(loop) - 1))]
+    expected = 180 - np.degrees(np.arctan(crossing / 100) + np.arctan(crossing / 1e6))
+    assert loops.phase_margin(frequency, loop) == pytest.approx(expected, abs=0.5)
+    assert 45 < expected < 60
+
+
+def test_phase_margin_positive_feedback_fails():
+    frequency = np.logspace(1, 9, 4001)
+    loop = two_pole_loop(frequency, 1e4, 100.0, 1e6, sign=-1.0)
+    with pytest.raises(measure.MeasureError, match="not negative feedback"):
+        loops.phase_margin(frequency, loop)
+
+
+def test_phase_margin_with_low_frequency_rise():
+    """A loop gain rising as f at low frequencies, as the bench's DC path makes it, peaks first."""
+    frequency = np.logspace(1, 9, 4001)
+    s = 2j * np.pi * frequency
+    loop = two_pole_loop(frequency, 1e4, 100.0, 1e6) * (s / (s + 2 * np.pi * 300))
+    assert loops.phase_margin(frequency, loop) == pytest.approx(
+        loops.phase_margin(frequency, two_pole_loop(frequency, 1e4, 100.0, 1e6)), abs=1)
+
+
+def test_bandwidth_single_pole():
+    frequency = np.logspace(2, 8, 3001)
+    response = np.abs(20 / (1 + 1j * frequency / 250e3))
+    assert loops.bandwidth(frequency, response, at=1e3) == pytest.approx(250e3, rel=0.01)
+
+
+def test_no_crossover_fails():
+    frequency = np.logspace(1, 3, 101)
+    with pytest.raises(measure.MeasureError):
+        loops.phase_margin(frequency, np.full(frequency.size, 0.5 + 0j))

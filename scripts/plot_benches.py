@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the raw files of signoff sim runs of the wake and gain benches."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from cupchop import rawfile  # noqa: E402
+
+
+def trim_code(record, vdd):
+    return sum((record[f"v(trim{bit})"] > vdd / 2).astype(int) << bit for bit in range(6))
+
+
+def plot_wake(raw, out, vdd, title):
+    record = rawfile.read(raw)
+    time = record["time"] * 1e6
+    figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    axes[0].plot(time, (record["v(outp)"] - record["v(outn)"]) * 1e3)
+    axes[0].set_ylabel("outp - outn (mV)")
+    axes[1].plot(time, trim_code(record, vdd), drawstyle="steps-post")
+    axes[1].set_ylabel("trim code")
+    for name, label in (("v(en)", "en"), ("v(xdut.cal)", "cal"), ("v(ready)", "ready")):
+        axes[2].plot(time, record[name], label=label)
+    axes[2].set_ylabel("V")
+    axes[2].legend(loc="upper right", fontsize=8)
+    axes[2].set_xlabel("time (us)")
+    axes[0].set_title(title)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def plot_gain(raw, out, title):
+    record = rawfile.read(raw)
+    time = record["time"] * 1e6
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    axes[0].plot(time, (record["v(outp)"] - record["v(outn)"]) * 1e3, label="output")
+    axes[0].plot(time, (record["v(srcp)"] - record["v(srcn)"]) * 20e3, "--", label="20 x source")
+    axes[0].set_ylabel("mV")
+    axes[0].legend(loc="upper right", fontsize=8)
+    axes[1].plot(time, (record["v(outp)"] + record["v(outn)"]) / 2, label="output common mode")
+    axes[1].plot(time, (record["v(xdut.xcore.o1p)"] + record["v(xdut.xcore.o1n)"]) / 2, label="o1 common mode")
+    axes[1].set_ylabel("V")
+    axes[1].legend(loc="lower right", fontsize=8)
+    axes[1].set_xlabel("time (us)")
+    axes[0].set_title(title)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--wake", type=Path)
+    parser.add_argument("--gain", type=Path)
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--label", default="tt, schematic")
+    parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    if arguments.wake:
+        plot_wake(arguments.wake, arguments.out / "wake.png", arguments.vdd, f"wake bench, {arguments.label}")
+    if arguments.gain:
+        plot_gain(arguments.gain, arguments.out / "gain.png", f"gain bench, {arguments.label}")
+
+
+if __name__ == "__main__":
+    main()
