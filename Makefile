@@ -1,5 +1,8 @@
 # cupchop build, benches and tests
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/cupchop.toml
 CORNER ?= tt
 
@@ -11,6 +14,7 @@ setup: build/.setup
 
 build/.setup: requirements.txt
 	mkdir -p build
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
