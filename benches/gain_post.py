@@ -11,7 +11,7 @@ from cupchop import measure  # noqa: E402
 from cupchop.benchio import main, vector  # noqa: E402
 
 TAIL = 4
-TAIL_CURRENT = "@n.xdut.xcore.xota.xptail.nsg13_lv_pmos[ids]"
+TAIL_CURRENT = "i(@n.xdut.xcore.xota.xptail.nsg13_lv_pmos[ids])"
 LEVELS = (25e-3, -25e-3, 2.5e-3, -2.5e-3)
 
 

@@ -45,7 +45,7 @@ def gain_record(gain=20.0, tau=2e-6, ripple=2e-3, invert=False, stop=126.5e-6):
         "v(srcp)": 0.6 + source / 2,
         "v(srcn)": 0.6 - source / 2,
         "i(vdd)": np.full_like(time, -100e-6),
-        "@n.xdut.xcore.xota.xptail.nsg13_lv_pmos[ids]": -24e-6 * (1 - np.exp(-np.clip(time - enable_at, 0, None) / 0.5e-6)),
+        "i(@n.xdut.xcore.xota.xptail.nsg13_lv_pmos[ids])": -24e-6 * (1 - np.exp(-np.clip(time - enable_at, 0, None) / 0.5e-6)),
         "v(xdut.xcore.o1p)": np.full_like(time, 0.75),
         "v(xdut.xcore.o1n)": np.full_like(time, 0.75),
     }
