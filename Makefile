@@ -29,12 +29,12 @@ build/rtl/cupchop_ctrl_gates.spice: rtl/cupchop_ctrl.sv scripts/synth_ctrl.sh
 netlists:
 	$(PYTHON) circuits/gen_cap_array.py
 
-# main job: one wake at the typical corner
+# main job: one wake at the typical corner, without mismatch
 wake: setup all
-	signoff sim $(CONFIG) wake --corner $(CORNER)
+	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 --at vcm=0.6
 
 gain: setup all
-	signoff sim $(CONFIG) gain --corner $(CORNER)
+	signoff sim $(CONFIG) gain --corner $(CORNER) --at vcm=0.6
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

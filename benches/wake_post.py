@@ -5,6 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import numpy as np  # noqa: E402
+
 from cupchop import measure  # noqa: E402
 from cupchop.benchio import main, vector  # noqa: E402
 
@@ -13,7 +15,7 @@ TRIM_PINS = [f"v(trim{bit})" for bit in range(6)]
 
 def trim_code(record, vdd, at):
     time = vector(record, "time")
-    bits = [float(measure.np.interp(at, time, vector(record, pin))) > vdd / 2 for pin in TRIM_PINS]
+    bits = [float(np.interp(at, time, vector(record, pin))) > vdd / 2 for pin in TRIM_PINS]
     return sum(bit << index for index, bit in enumerate(bits))
 
 

@@ -6,10 +6,9 @@ STEP = 5e-9
 CHOP_START = 12.25e-6  # first chopper edge, after calibration
 
 
-def chop_wave(time, start=CHOP_START, swapped=False):
+def chop_wave(time, start=CHOP_START):
     """Chopper clock: low (phase A) from start, toggling every 1 us, low before start."""
     phase = np.floor((time - start) / 1e-6).astype(int) % 2 == 1
-    phase = phase ^ swapped
     return np.where(time >= start, np.where(phase, VDD, 0.0), 0.0)
 
 
