@@ -14,7 +14,7 @@ the outputs through the feedback chopper, so the gain is the capacitor ratio, 20
 The virtual grounds get their DC level from 1 Mohm rhigh resistors to ``vcmi`` (about 0.3 V).
 
 G1 is a fully differential folded cascode with a PMOS input pair in weak inversion (24 uA tail,
-about 290 uS at tt) and a continuous-time CMFB that holds its output common mode at
+about 290 uS at tt in the blk_g1 bench, schematic) and a continuous-time CMFB that holds its output common mode at
 ``vsg_ref``. The output chopper demodulates G1's current into G2, a PMOS common-source pair
 with Miller capacitors of 8 pF and a resistive CMFB to ``vocm`` = vdd/2.
 
@@ -42,7 +42,7 @@ Reset settle   8       virtual grounds, G1 outputs and outputs at their levels
 SAR            48      six bits of 8 cycles: reset 2, integrate 4, compare 1, latch 1
 Release        2       virtual-ground reset first, then calibration and output reset
 Settle wait    144     choppers running
-Ready          -       ``ready`` high, about 29.6 us after ``en``
+Ready          -       ``ready`` high, 29.5 us after ``en`` (gain bench, schematic)
 =============  ======  ==========================================================
 
 Characteristics
