@@ -12,19 +12,22 @@ from cupchop.benchio import main, run_folder, vector  # noqa: E402
 from cupchop.loops import bandwidth, phase_margin  # noqa: E402
 
 
+def loop_gain(record, drive, returned):
+    """Minus the returned over the injected signal; each side is a node or a (p, n) pair of nodes."""
+    def signal(nodes):
+        if isinstance(nodes, str):
+            return vector(record, nodes)
+        return vector(record, nodes[0]) - vector(record, nodes[1])
+    return vector(record, "frequency").real, -signal(drive) / signal(returned)
+
+
 def loop_figures(record, vdd):
     folder = run_folder()
-    differential = record
-    frequency = vector(differential, "frequency").real
-    drive = vector(differential, "v(outp)") - vector(differential, "v(outn)")
-    returned = vector(differential, "v(fbsp)") - vector(differential, "v(fbsn)")
-    figures = {"pm_diff_deg": phase_margin(frequency, -drive / returned)}
-
+    figures = {"pm_diff_deg": phase_margin(*loop_gain(record, ("v(outp)", "v(outn)"), ("v(fbsp)", "v(fbsn)")))}
     for figure, name, drive, returned in (("pm_cm1_deg", "loop_cm1.raw", "v(vcmc_drv)", "v(vcmc)"),
                                           ("pm_cm1_cal_deg", "loop_cm1_cal.raw", "v(vcmc_drv)", "v(vcmc)"),
                                           ("pm_cm2_deg", "loop_cm2.raw", "v(vcms_drv)", "v(vcms)")):
-        cm = rawfile.read(folder / name)
-        figures[figure] = phase_margin(vector(cm, "frequency").real, -vector(cm, drive) / vector(cm, returned))
+        figures[figure] = phase_margin(*loop_gain(rawfile.read(folder / name), drive, returned))
     figures["pm_cm_deg"] = min(figures["pm_cm1_deg"], figures["pm_cm1_cal_deg"], figures["pm_cm2_deg"])
 
     closed = rawfile.read(folder / "loop_closed.raw")

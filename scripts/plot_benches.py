@@ -18,6 +18,13 @@ def trim_code(record, vdd):
     return sum((record[f"v(trim{bit})"] > vdd / 2).astype(int) << bit for bit in range(6))
 
 
+def finish(figure, axes, title, out):
+    axes[-1].set_xlabel("time (us)")
+    axes[0].set_title(title)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def plot_wake(raw, out, vdd, title):
     record = rawfile.read(raw)
     time = record["time"] * 1e6
@@ -30,10 +37,7 @@ def plot_wake(raw, out, vdd, title):
         axes[2].plot(time, record[name], label=label)
     axes[2].set_ylabel("V")
     axes[2].legend(loc="upper right", fontsize=8)
-    axes[2].set_xlabel("time (us)")
-    axes[0].set_title(title)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    finish(figure, axes, title, out)
 
 
 def plot_gain(raw, out, title):
@@ -48,10 +52,7 @@ def plot_gain(raw, out, title):
     axes[1].plot(time, (record["v(xdut.xcore.o1p)"] + record["v(xdut.xcore.o1n)"]) / 2, label="o1 common mode")
     axes[1].set_ylabel("V")
     axes[1].legend(loc="lower right", fontsize=8)
-    axes[1].set_xlabel("time (us)")
-    axes[0].set_title(title)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    finish(figure, axes, title, out)
 
 
 def main():
