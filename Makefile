@@ -8,7 +8,7 @@ CORNER ?= tt
 
 .PHONY: all setup rtl gates netlists wake gain test signoff clean
 
-all: rtl gates netlists
+all: rtl gates netlists layout
 
 setup: build/.setup
 
@@ -19,6 +19,8 @@ build/.setup: requirements.txt
 	touch $@
 
 include mk/rtl.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 # controller as kit standard cells, for the standby bench
 gates: build/rtl/cupchop_ctrl_gates.spice
@@ -36,7 +38,7 @@ wake: setup all
 gain: setup all
 	signoff sim $(CONFIG) gain --corner $(CORNER) --at vcm=0.6
 
-test: setup all
+test: setup all layout-rules
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all

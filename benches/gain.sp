@@ -1,5 +1,6 @@
 cupchop gain bench: +25 mV from the wake, then -25, +2.5 and -2.5 mV
-* Whole IP as transistors, with the calibration logic co-simulated (d_cosim).
+* Whole IP as transistors, with the calibration logic co-simulated (d_cosim). The supply ramps
+* from 0 V with no operating point, as at power-up, and en rises once it is up.
 * The first level is held 11 us past ready, the others 14 us each; the loop settles in a few
 * microseconds, and each gain is the mean of the last four whole periods of its level.
 * Figures come from benches/gain_post.py.
@@ -9,15 +10,15 @@ cupchop gain bench: +25 mV from the wake, then -25, +2.5 and -2.5 mV
 .include circuits/cupchop.spice
 .model cupchop_ctrl_cosim d_cosim simulation="$ROOT/build/rtl/cupchop_cosim.so" delay=0.3n
 
-vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrefsup refsup 0 pwl(0 0 1u {vdd})
 iiref refsup iref dc 5u
 
-* levels change at 41.5, 55.5 and 69.5 us; ready is about 29.6 us after enable
-vsrcp srcp 0 pwl(0 {vcm+12.5m} 41.5u {vcm+12.5m} 41.505u {vcm-12.5m} 55.5u {vcm-12.5m}
-+ 55.505u {vcm+1.25m} 69.5u {vcm+1.25m} 69.505u {vcm-1.25m})
-vsrcn srcn 0 pwl(0 {vcm-12.5m} 41.5u {vcm-12.5m} 41.505u {vcm+12.5m} 55.5u {vcm+12.5m}
-+ 55.505u {vcm-1.25m} 69.5u {vcm-1.25m} 69.505u {vcm+1.25m})
+* levels change at 42.5, 56.5 and 70.5 us; ready is about 29.6 us after enable
+vsrcp srcp 0 pwl(0 {vcm+12.5m} 42.5u {vcm+12.5m} 42.505u {vcm-12.5m} 56.5u {vcm-12.5m}
++ 56.505u {vcm+1.25m} 70.5u {vcm+1.25m} 70.505u {vcm-1.25m})
+vsrcn srcn 0 pwl(0 {vcm-12.5m} 42.5u {vcm-12.5m} 42.505u {vcm+12.5m} 56.5u {vcm+12.5m}
++ 56.505u {vcm-1.25m} 70.5u {vcm-1.25m} 70.505u {vcm+1.25m})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
@@ -26,7 +27,7 @@ rsrcn srcn inn 50
 * tripled the run time of this bench.
 vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
 rclk clksrc clk 50
-ven ensrc 0 pwl(0 0 1u 0 1.001u {vdd})
+ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
 ren ensrc en 50
 
 xdut vdd 0 inp inn outp outn iref clk en ready trim0 trim1 trim2 trim3 trim4 trim5 cupchop
@@ -37,7 +38,7 @@ cloadn outn 0 2p
 .control
 save v(outp) v(outn) v(en) v(ready) v(xdut.chop) v(xdut.cal) v(srcp) v(srcn) i(vdd) v(xdut.xcore.o1p) v(xdut.xcore.o1n)
 save @n.xdut.xcore.xota.xptail.nsg13_lv_pmos[ids]
-tran 5n 83.5u 0 20n
+tran 5n 84.5u 0 20n uic
 write gain.raw
 .endc
 .end

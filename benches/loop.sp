@@ -32,14 +32,14 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 {vdd}
 
-xcore vdd 0 inp inn outp outn fbsp fbsn vcmc_drv vcmc vcms_drv vcms vgp vgn iref chop blank cal vg_rst o1_rst out_rst
+xcore vdd 0 vdd vdd 0 inp inn outp outn o2p o2n fbsp fbsn vcmc_drv vcmc vcms_drv vcms vgp vgn iref chop blank cal vg_rst o1_rst out_rst
 + bias_en cmp_clk t0 t1 t2 t3 t4 t5 cmp core_open
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* signal loop break
-lbrkp outp fbsp 1e9
-lbrkn outn fbsn 1e9
+* signal loop break, at G2's outputs before the hold
+lbrkp o2p fbsp 1e9
+lbrkn o2n fbsn 1e9
 cinjp injp fbsp 1
 cinjn injn fbsn 1
 vinjp injp 0 dc 0 ac 0
@@ -73,7 +73,7 @@ end
 alter vinjp ac = 0.5
 alter vinjn ac = -0.5
 ac dec 40 100 200meg
-write loop_diff.raw v(outp) v(outn) v(fbsp) v(fbsn)
+write loop_diff.raw v(o2p) v(o2n) v(fbsp) v(fbsn)
 alter vinjp ac = 0
 alter vinjn ac = 0
 

@@ -23,7 +23,7 @@ def loop_gain(record, drive, returned):
 
 def loop_figures(record, vdd):
     folder = run_folder()
-    figures = {"pm_diff_deg": phase_margin(*loop_gain(record, ("v(outp)", "v(outn)"), ("v(fbsp)", "v(fbsn)")))}
+    figures = {"pm_diff_deg": phase_margin(*loop_gain(record, ("v(o2p)", "v(o2n)"), ("v(fbsp)", "v(fbsn)")))}
     for figure, name, drive, returned in (("pm_cm1_deg", "loop_cm1.raw", "v(vcmc_drv)", "v(vcmc)"),
                                           ("pm_cm1_cal_deg", "loop_cm1_cal.raw", "v(vcmc_drv)", "v(vcmc)"),
                                           ("pm_cm2_deg", "loop_cm2.raw", "v(vcms_drv)", "v(vcms)")):

@@ -32,7 +32,7 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 {vdd}
 
-xcore vdd 0 inp inn outp outn outp outn vcmc vcmc vcms vcms vgp vgn iref chop blank cal vg_rst o1_rst out_rst
+xcore vdd 0 vdd vdd 0 inp inn outp outn o2p o2n o2p o2n vcmc vcmc vcms vcms vgp vgn iref chop blank cal vg_rst o1_rst out_rst
 + bias_en cmp_clk t0 t1 t2 t3 t4 t5 cmp core_open
 cloadp outp 0 2p
 cloadn outn 0 2p

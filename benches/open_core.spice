@@ -1,23 +1,36 @@
 * Bench-only copy of circuits/core.spice with its loops opened, for the loop and noise benches.
-* The signal loop opens between the G2 outputs (outp, outn) and the feedback chopper
-* (fbsp, fbsn), the G1 common-mode loop between cmfb (vcmc_drv) and the ota (vcmc), and the
-* G2 common-mode loop between its output sense (vcms_drv) and its CMFB amplifier (vcms).
+* The signal loop opens between G2's outputs (o2p, o2n) and the feedback chopper (fbsp, fbsn),
+* the G1 common-mode loop between cmfb (vcmc_drv) and the ota (vcmc), and the G2 common-mode
+* loop between its output sense (vcms_drv) and its CMFB amplifier (vcms).
 * tests/test_netlists.py keeps its instances equal to the core's.
-.subckt core_open vdd vss inp inn outp outn fbsp fbsn vcmc_drv vcmc vcms_drv vcms vgp vgn iref chop blank cal
-+ vg_rst o1_rst out_rst bias_en cmp_clk t0 t1 t2 t3 t4 t5 cmp
+.subckt core_open vdd vss vdd_sw en_late en_lateb inp inn outp outn o2p o2n fbsp fbsn vcmc_drv vcmc
++ vcms_drv vcms vgp vgn iref chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk t0 t1 t2 t3 t4 t5 cmp
 
-xdrv vdd vss chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk t0 t1 t2 t3 t4 t5
-+ ci1 ci1b ci2 ci2b ci3 ci3b ci4 ci4b cfa cfab cfb cfbb coa coab cob cobb vgr vgrb o1r o1rb outr outrb
-+ ben benb cclk dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b clock_driver
+* switch drivers
+xdrv vdd vss vdd_sw en_late en_lateb chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk
++ t0 t1 t2 t3 t4 t5
++ ci1 ci1b ci2 ci2b ci3 ci3b ci4 ci4b cfa cfab cfb cfbb coa coab cob cobb hd hdb
++ vgr o1r o1rb outr outrb ben benb cclk dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b
++ clock_driver
+
+* bias
 xbias vdd vss iref ben benb vcmi vsg_ref vocm ib_g1 ib_g2 bias
+
+* input network
 xchin vdd vss inp inn plp pln ci1 ci1b ci2 ci2b ci3 ci3b ci4 ci4b chopper_in
 xcaps vss plp pln vgp vgn fbp fbn cap_array
 xvg vss vgp vgn vcmi vgr vg_bias
 xchfb vdd vss fbsp fbsn fbp fbn cfa cfab cfb cfbb chopper_fb
+
+* first stage with its trim
+* The comparator runs from the switched rail, since it only works during calibration.
 xota vdd vss vgp vgn o1p o1n ib_g1 fl fr vcmc o1r o1rb ben benb vbn ibdac ota
 xcmfb vdd vss o1p o1n vsg_ref vcmc_drv vbn cmfb
 xdac vdd vss fl fr dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b ibdac benb trim_dac
-xcmp vdd vss o1p o1n cclk cmp comparator
+xcmp vdd_sw vss o1p o1n cclk cmp comparator
+
+* output chopper, second stage and output hold
 xchout vdd vss o1p o1n g2p g2n coa coab cob cobb chopper_out
-xg2 vdd vss g2p g2n outp outn vsg_ref vocm ib_g2 outr outrb vcms_drv vcms stage2
+xg2 vdd vss g2p g2n o2p o2n vsg_ref vocm ib_g2 outr outrb vcms_drv vcms en_late stage2
+xhold vdd vss o2p o2n outp outn hd hdb out_hold
 .ends core_open

@@ -1,7 +1,9 @@
 cupchop trim bench: closed-loop gain of the core at trim codes 0, 32 and 63
 * The controls come from bench sources with 1 ns edges in place of the logic:
 * reset until 5 us, then chopping from phase A with a 250 ns blank after every edge.
-* +25 mV until 17 us, then -25 mV; each gain is taken over the last four periods of a level.
+* +25 mV until 29 us, then -25 mV; each gain is taken over the last four periods of a level.
+* A forced code leaves up to 8 mV of G1 offset uncorrected, whose transient decays through
+* rhigh (about 11 us), so each level is held 24 us before it is read.
 .param vcm=0.6
 .param code=32
 .include circuits/core.spice
@@ -10,8 +12,8 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 iiref refsup iref dc 5u
 
-vsrcp srcp 0 pwl(0 {vcm+12.5m} 17u {vcm+12.5m} 17.005u {vcm-12.5m})
-vsrcn srcn 0 pwl(0 {vcm-12.5m} 17u {vcm-12.5m} 17.005u {vcm+12.5m})
+vsrcp srcp 0 pwl(0 {vcm+12.5m} 29u {vcm+12.5m} 29.005u {vcm-12.5m})
+vsrcn srcn 0 pwl(0 {vcm-12.5m} 29u {vcm-12.5m} 29.005u {vcm+12.5m})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
@@ -31,7 +33,7 @@ vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vt5 t5 0 {vdd*floor(code/32)}
 
-xcore vdd 0 inp inn outp outn iref chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk
+xcore vdd 0 vdd vdd 0 inp inn outp outn iref chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk
 + t0 t1 t2 t3 t4 t5 cmp core
 cloadp outp 0 2p
 cloadn outn 0 2p
@@ -43,10 +45,10 @@ let index = 0
 foreach code 0 32 63
   alterparam code = $code
   reset
-  tran 5n 29u 0 20n
+  tran 5n 53u 0 20n
   let vdiff = v(outp) - v(outn)
-  meas tran vhigh avg vdiff from=9u to=17u
-  meas tran vlow avg vdiff from=21u to=29u
+  meas tran vhigh avg vdiff from=21u to=29u
+  meas tran vlow avg vdiff from=45u to=53u
   let gain = (vhigh - vlow) / 50m
   echo "gain_code$code = $&gain"
   let const.gains[const.index] = gain

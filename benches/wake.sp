@@ -1,5 +1,8 @@
-cupchop wake bench: a full-scale wake, 5 us asleep, then a zero-input wake
-* Whole IP as transistors, with the calibration logic co-simulated (d_cosim).
+cupchop wake bench: one wake at full scale, then zero input for the offset
+* Whole IP as transistors, with the calibration logic co-simulated (d_cosim). The supply ramps
+* from 0 V with no operating point, as at power-up, and en rises once it is up.
+* +25 mV holds 4 periods past ready, then 0 mV settles for 16 us before the 8 offset periods,
+* because a tail of the step decays through rhigh (R x Ctot about 11 us).
 * Figures come from benches/wake_post.py on wake.raw.
 .param vcm=0.6
 .param vin1=25m
@@ -9,13 +12,13 @@ cupchop wake bench: a full-scale wake, 5 us asleep, then a zero-input wake
 .model cupchop_ctrl_cosim d_cosim simulation="$ROOT/build/rtl/cupchop_cosim.so" delay=0.3n
 
 * supplies; the reference has its own bench supply so vdd carries the IP alone
-vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrefsup refsup 0 pwl(0 0 1u {vdd})
 iiref refsup iref dc 5u
 
 * shunt through 50 ohm a side, 5 ns steps
-vsrcp srcp 0 pwl(0 {vcm+vin1/2} 37.5u {vcm+vin1/2} 37.505u {vcm})
-vsrcn srcn 0 pwl(0 {vcm-vin1/2} 37.5u {vcm-vin1/2} 37.505u {vcm})
+vsrcp srcp 0 pwl(0 {vcm+vin1/2} 40u {vcm+vin1/2} 40.005u {vcm})
+vsrcn srcn 0 pwl(0 {vcm-vin1/2} 40u {vcm-vin1/2} 40.005u {vcm})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
@@ -24,7 +27,7 @@ rsrcn srcn inn 50
 * tripled the run time of this bench.
 vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
 rclk clksrc clk 50
-ven ensrc 0 pwl(0 0 1u 0 1.001u {vdd} 36u {vdd} 36.001u 0 41u 0 41.001u {vdd})
+ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
 ren ensrc en 50
 
 xdut vdd 0 inp inn outp outn iref clk en ready trim0 trim1 trim2 trim3 trim4 trim5 cupchop
@@ -34,8 +37,8 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(outp) v(outn) v(en) v(ready) v(xdut.chop) v(xdut.cal) v(srcp) v(srcn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd)
-tran 5n 89.5u 0 20n
+save v(outp) v(outn) v(en) v(ready) v(xdut.chop) v(xdut.cal) v(srcp) v(srcn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 5n 72.5u 0 20n uic
 write wake.raw
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Offset, ripple, ready order and trim code of the wake bench."""
+"""Offset, ripple, ready order and trim code of the wake and rewake benches."""
 import sys
 from pathlib import Path
 
@@ -20,38 +20,35 @@ def trim_code(record, vdd, at):
 
 
 def wake_figures(record, vdd):
+    """Figures of the last wake in the record: the wake bench has one, the rewake bench two."""
     time = vector(record, "time")
     enable = vector(record, "v(en)")
-    ready = vector(record, "v(ready)")
-    cal = vector(record, "v(xdut.cal)")
     chop = vector(record, "v(xdut.chop)")
     differential = vector(record, "v(outp)") - vector(record, "v(outn)")
+    source = vector(record, "v(srcp)") - vector(record, "v(srcn)")
 
-    wake_starts = measure.crossings(time, enable, vdd / 2, rising=True)
-    wake_ends = list(measure.crossings(time, enable, vdd / 2, rising=False)) + [time[-1]]
-    if len(wake_starts) != 2:
-        raise measure.MeasureError(f"{len(wake_starts)} wakes in the record, 2 expected")
+    start = measure.crossings(time, enable, vdd / 2, rising=True)
+    if start.size == 0:
+        raise measure.MeasureError("en never rises")
+    start = start[-1]
+    if np.any(measure.crossings(time, enable, vdd / 2, rising=False) > start):
+        raise measure.MeasureError("en falls in the last wake")
+    ready_at = measure.first_crossing(time, vector(record, "v(ready)"), vdd / 2, after=start)
+    cal_end = measure.first_crossing(time, vector(record, "v(xdut.cal)"), vdd / 2, after=start, rising=False)
 
-    margins, ripples, codes = [], [], []
-    for start, end in zip(wake_starts, wake_ends):
-        ready_at = measure.first_crossing(time, ready, vdd / 2, after=start)
-        cal_end = measure.first_crossing(time, cal, vdd / 2, after=start, rising=False)
-        if ready_at > end:
-            raise measure.MeasureError(f"ready did not rise in the wake at {start * 1e6:.2f} us")
-        margins.append(ready_at - cal_end)
-        spans = measure.periods(time, chop, vdd, ready_at, end)
-        ripples.append(measure.worst_ripple_mvpp(time, differential, spans))
-        codes.append(trim_code(record, vdd, end - 10e-9))
-        last_spans = spans
+    step = measure.first_step(time, source, after=ready_at)
+    spans = measure.periods(time, chop, vdd, ready_at, time[-1])
+    settled = measure.settled_periods(time, differential, spans, after=step[1] if step else ready_at)
+    before_step = [span for span in spans if step is None or span[1] <= step[0]]
+    ripple_spans = sorted(set(before_step) | set(settled))
 
     return {
-        "offset_uv": measure.offset_uv(time, differential, last_spans),
-        "ripple_mvpp": max(ripples),
-        "ready_after_cal_us": min(margins) * 1e6,
-        "trim_code": codes[-1],
-        "trim_code_first": codes[0],
+        "offset_uv": measure.offset_uv(time, differential, settled),
+        "ripple_mvpp": measure.worst_ripple_mvpp(time, differential, ripple_spans),
+        "ready_after_cal_us": (ready_at - cal_end) * 1e6,
+        "trim_code": trim_code(record, vdd, time[-1]),
     }
 
 
 if __name__ == "__main__":
-    main(wake_figures, "wake.raw")
+    main(wake_figures, sys.argv[1] if len(sys.argv) > 1 else "wake.raw")

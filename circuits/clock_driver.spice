@@ -1,110 +1,144 @@
-* Switch gate drivers: two-phase chopper clocks, calibration steering and buffered controls
+* Switch gate drivers: two-phase chopper clocks, calibration steering, output hold and resets
 
-* One switch gate pair from its active-low node n: x for the NMOS side, xb for the PMOS side
-.subckt clock_driver_pair vdd vss n x xb
-xinv x n vdd vss sg13g2_inv_2
-xmid m n vdd vss sg13g2_inv_1
-xinvb xb m vdd vss sg13g2_inv_2
-.ends clock_driver_pair
+* sized gates
+.subckt drv_inv vdd vss a y wn=0.5u wp=1u
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends drv_inv
 
-* Seven delay cells, about 2.5 ns at tt
-.subckt clock_driver_delay vdd vss a y
-xd1 d1 a vdd vss sg13g2_dlygate4sd3_1
-xd2 d2 d1 vdd vss sg13g2_dlygate4sd3_1
-xd3 d3 d2 vdd vss sg13g2_dlygate4sd3_1
-xd4 d4 d3 vdd vss sg13g2_dlygate4sd3_1
-xd5 d5 d4 vdd vss sg13g2_dlygate4sd3_1
-xd6 d6 d5 vdd vss sg13g2_dlygate4sd3_1
-xd7 y d6 vdd vss sg13g2_dlygate4sd3_1
-.ends clock_driver_delay
+.subckt drv_nand2 vdd vss a b y wn=0.5u wp=0.5u
+xna y a mid vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends drv_nand2
 
-.subckt clock_driver vdd vss chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk t0 t1 t2 t3 t4 t5
-+ ci1 ci1b ci2 ci2b ci3 ci3b ci4 ci4b cfa cfab cfb cfbb coa coab cob cobb vgr vgrb o1r o1rb outr outrb
-+ ben benb cclk dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b
+.subckt drv_nor2 vdd vss a b y wn=0.5u wp=1u
+xna y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
+xpa y a mid vdd sg13_lv_pmos w={wp} l=0.13u
+xpb mid b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends drv_nor2
 
-* input buffers
-xbchop chop_i chop vdd vss sg13g2_buf_1
-xbblank blank_i blank vdd vss sg13g2_buf_1
-xbcal cal_i cal vdd vss sg13g2_buf_1
-xbvgr vgr_i vg_rst vdd vss sg13g2_buf_1
-xbo1r o1r_i o1_rst vdd vss sg13g2_buf_1
-xbout outr_i out_rst vdd vss sg13g2_buf_1
-xbben ben_i bias_en vdd vss sg13g2_buf_1
-xbcclk cclk_i cmp_clk vdd vss sg13g2_buf_1
-xbt0 t0_i t0 vdd vss sg13g2_buf_1
-xbt1 t1_i t1 vdd vss sg13g2_buf_1
-xbt2 t2_i t2 vdd vss sg13g2_buf_1
-xbt3 t3_i t3 vdd vss sg13g2_buf_1
-xbt4 t4_i t4 vdd vss sg13g2_buf_1
-xbt5 t5_i t5 vdd vss sg13g2_buf_1
+* Dead-time delay, non-inverting: 2.6 to 4.5 ns over the corners
+* Long channels and gate capacitors slow the first stage, so one stage pair stands in for a
+* chain of delay cells.
+.subckt drv_delay vdd vss a y
+xn1 m a vss vss sg13_lv_nmos w=0.3u l=2u
+xp1 m a vdd vdd sg13_lv_pmos w=1.2u l=2u
+xcn vss m vss vss sg13_lv_nmos w=1.5u l=2u
+xcp vdd m vdd vdd sg13_lv_pmos w=1.5u l=2u
+xn2 y m vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp2 y m vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends drv_delay
+
+* NMOS gate line from active-low n: switched-rail inverter, held low while disabled
+.subckt drv_line vdd vss vdd_sw en_lateb n x wn=0.5u wp=1u
+xinv vdd_sw vss n x drv_inv wn={wn} wp={wp}
+xoff x en_lateb vss vss sg13_lv_nmos w=0.3u l=0.5u
+.ends drv_line
+
+* Complementary pair from active-low n
+* The PMOS line's last stage is an always-on NAND of en_late, so it sits at vdd while the
+* switched rail is off and never clamps a node that a vdd_sw gate drives.
+.subckt drv_pair vdd vss vdd_sw en_late en_lateb n x xb wn=0.5u wp=1u
+xline vdd vss vdd_sw en_lateb n x drv_line wn={wn} wp={wp}
+xlast vdd vss en_late x xb drv_nand2 wn={2*wn} wp={wn}
+.ends drv_pair
+
+.subckt clock_driver vdd vss vdd_sw en_late en_lateb chop blank cal vg_rst o1_rst out_rst bias_en
++ cmp_clk t0 t1 t2 t3 t4 t5
++ ci1 ci1b ci2 ci2b ci3 ci3b ci4 ci4b cfa cfab cfb cfbb coa coab cob cobb hd hdb
++ vgr o1r o1rb outr outrb ben benb cclk dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b
 
 * non-overlapping phases, phase A while chop is low
-* Each phase closes one chain delay after its chop edge and opens at once. We keep the NORs
-* open-loop because a cross-coupled pair is a latch that ngspice's operating point can miss.
-xdlchop vdd vss chop_i chop_d clock_driver_delay
-xchopb chopb_i chop_i vdd vss sg13g2_inv_1
-xchopdb chopb_d chop_d vdd vss sg13g2_inv_1
-xnora pa chop_i chop_d vdd vss sg13g2_nor2_1
-xnorb pb chopb_i chopb_d vdd vss sg13g2_nor2_1
-xbpa pha pa vdd vss sg13g2_buf_2
-xbpb phb pb vdd vss sg13g2_buf_2
+* chop is delayed once before the phases, so the hold has opened on the blank before the
+* feedback chopper's old phase lets go of o2. Each phase then closes one more delay after its
+* chop edge and opens at once. The NORs stay open-loop because a cross-coupled pair is a latch
+* that ngspice's operating point can miss.
+xdlchop0 vdd_sw vss chop chop_l drv_delay
+xdlchop vdd_sw vss chop_l chop_d drv_delay
+xchopb vdd_sw vss chop_l chopb drv_inv
+xchopdb vdd_sw vss chop_d chopb_d drv_inv
+xnora vdd_sw vss chop_l chop_d pha drv_nor2 wn=0.5u wp=2u
+xnorb vdd_sw vss chopb chopb_d phb drv_nor2 wn=0.5u wp=2u
 
 * calibration steering, break before make
-* cal_on and cal_offb both rise one chain delay late and fall at once, so the inp-side and
-* inn-side gates of a plate are never closed together when cal changes.
-xdlcal vdd vss cal_i cal_d clock_driver_delay
-xcalon cal_on cal_i cal_d vdd vss sg13g2_and2_1
-xcaloff cal_offb cal_i cal_d vdd vss sg13g2_nor2_1
-xblankb blankb_i blank_i vdd vss sg13g2_inv_1
+* cal_on and cal_offb both rise one delay late and fall at once, so the inp-side and inn-side
+* gates of a plate are never closed together when cal changes.
+xdlcal vdd_sw vss cal cal_d drv_delay
+xcalonb vdd_sw vss cal cal_d cal_onb drv_nand2
+xcalon vdd_sw vss cal_onb cal_on drv_inv
+xcaloff vdd_sw vss cal cal_d cal_offb drv_nor2
+xcalb vdd_sw vss cal calb drv_inv
+xblankb vdd_sw vss blank blankb drv_inv
 
-* input chopper
-xg1 n1 pha cal_offb vdd vss sg13g2_nand2_1
-xg2 n2 pha cal_on vdd vss sg13g2_nor2_1
-xg3 n3 phb cal_offb vdd vss sg13g2_nand2_1
-xg4 n4 phb cal_on vdd vss sg13g2_nor2_1
-xd1 vdd vss n1 ci1 ci1b clock_driver_pair
-xd2 vdd vss n2 ci2 ci2b clock_driver_pair
-xd3 vdd vss n3 ci3 ci3b clock_driver_pair
-xd4 vdd vss n4 ci4 ci4b clock_driver_pair
+* input chopper, 10 um switches
+xg1 vdd_sw vss pha cal_offb n1 drv_nand2
+xg2 vdd_sw vss pha cal_on n2 drv_nor2
+xg3 vdd_sw vss phb cal_offb n3 drv_nand2
+xg4 vdd_sw vss phb cal_on n4 drv_nor2
+xd1 vdd vss vdd_sw en_late en_lateb n1 ci1 ci1b drv_pair wn=1u wp=2u
+xd2 vdd vss vdd_sw en_late en_lateb n2 ci2 ci2b drv_pair wn=1u wp=2u
+xd3 vdd vss vdd_sw en_late en_lateb n3 ci3 ci3b drv_pair wn=1u wp=2u
+xd4 vdd vss vdd_sw en_late en_lateb n4 ci4 ci4b drv_pair wn=1u wp=2u
 
 * feedback chopper
-xgfa nfa pha vdd vss sg13g2_inv_1
-xgfb nfb phb vdd vss sg13g2_inv_1
-xdfa vdd vss nfa cfa cfab clock_driver_pair
-xdfb vdd vss nfb cfb cfbb clock_driver_pair
+xgfa vdd_sw vss pha nfa drv_inv
+xgfb vdd_sw vss phb nfb drv_inv
+xdfa vdd vss vdd_sw en_late en_lateb nfa cfa cfab drv_pair
+xdfb vdd vss vdd_sw en_late en_lateb nfb cfb cfbb drv_pair
 
 * output chopper, open while blanked
-xgoa noa pha blankb_i vdd vss sg13g2_nand2_1
-xgob nob phb blankb_i vdd vss sg13g2_nand2_1
-xdoa vdd vss noa coa coab clock_driver_pair
-xdob vdd vss nob cob cobb clock_driver_pair
+xgoa vdd_sw vss pha blankb noa drv_nand2
+xgob vdd_sw vss phb blankb nob drv_nand2
+xdoa vdd vss vdd_sw en_late en_lateb noa coa coab drv_pair
+xdob vdd vss vdd_sw en_late en_lateb nob cob cobb drv_pair
+
+* Output hold, open on the edge blanks only
+* blank without cal is an edge blank. The hold recloses two delays after the blank ends, once
+* o2 has recovered from the output chopper's closing. hd and hdb come from matched always-on
+* last stages with a weak cross-coupled pair between them, because the hold's own injection
+* cancels only while its NMOS and PMOS switch within about 20 ps of each other.
+xdlb1 vdd_sw vss blank blank_d1 drv_delay
+xdlb2 vdd_sw vss blank_d1 blank_d2 drv_delay
+xgbx vdd_sw vss blank blank_d2 nblank_ext drv_nor2
+xgbxi vdd_sw vss nblank_ext blank_ext drv_inv
+xgh vdd_sw vss blank_ext calb hclosed drv_nand2 wn=1u wp=1u
+xghb vdd_sw vss hclosed hclosedb drv_inv wn=1u wp=2u
+xdhn vdd vss en_lateb hclosedb hd drv_nor2 wn=2u wp=8u
+xghd vdd_sw vss hclosedb hclosedd drv_inv wn=1u wp=2u
+xdhp vdd vss en_late hclosedd hdb drv_nand2 wn=4u wp=6u
+xkhn vdd vss hd hdb drv_inv
+xkhp vdd vss hdb hd drv_inv
 
 * resets and bias enable
-xgvgr nvgr vgr_i vdd vss sg13g2_inv_1
-xgo1r no1r o1r_i vdd vss sg13g2_inv_1
-xgout nout outr_i vdd vss sg13g2_inv_1
-xgben nben ben_i vdd vss sg13g2_inv_1
-xdvgr vdd vss nvgr vgr vgrb clock_driver_pair
-xdo1r vdd vss no1r o1r o1rb clock_driver_pair
-xdout vdd vss nout outr outrb clock_driver_pair
-xdben vdd vss nben ben benb clock_driver_pair
+xgvgr vdd_sw vss vg_rst nvgr drv_inv
+xgo1r vdd_sw vss o1_rst no1r drv_inv
+xgout vdd_sw vss out_rst nout drv_inv
+xgben vdd_sw vss bias_en nben drv_inv
+xdvgr vdd vss vdd_sw en_lateb nvgr vgr drv_line
+xdo1r vdd vss vdd_sw en_late en_lateb no1r o1r o1rb drv_pair
+xdout vdd vss vdd_sw en_late en_lateb nout outr outrb drv_pair
+xdben vdd vss vdd_sw en_late en_lateb nben ben benb drv_pair
 
 * comparator clock
-xdcclk cclk cclk_i vdd vss sg13g2_buf_4
+xgcclk vdd_sw vss cmp_clk ncclk drv_inv
+xdcclk vdd vss vdd_sw en_lateb ncclk cclk drv_line wn=1u wp=2u
 
-* trim DAC steering
-xgt0 nt0 t0_i vdd vss sg13g2_inv_1
-xgt1 nt1 t1_i vdd vss sg13g2_inv_1
-xgt2 nt2 t2_i vdd vss sg13g2_inv_1
-xgt3 nt3 t3_i vdd vss sg13g2_inv_1
-xgt4 nt4 t4_i vdd vss sg13g2_inv_1
-xgt5 nt5 t5_i vdd vss sg13g2_inv_1
-xdt0 vdd vss nt0 dt0 dt0b clock_driver_pair
-xdt1 vdd vss nt1 dt1 dt1b clock_driver_pair
-xdt2 vdd vss nt2 dt2 dt2b clock_driver_pair
-xdt3 vdd vss nt3 dt3 dt3b clock_driver_pair
-xdt4 vdd vss nt4 dt4 dt4b clock_driver_pair
-xdt5 vdd vss nt5 dt5 dt5b clock_driver_pair
+* trim DAC steering, dtNb = not tN
+xdt0b vdd vss vdd_sw en_lateb t0 dt0b drv_line
+xdt1b vdd vss vdd_sw en_lateb t1 dt1b drv_line
+xdt2b vdd vss vdd_sw en_lateb t2 dt2b drv_line
+xdt3b vdd vss vdd_sw en_lateb t3 dt3b drv_line
+xdt4b vdd vss vdd_sw en_lateb t4 dt4b drv_line
+xdt5b vdd vss vdd_sw en_lateb t5 dt5b drv_line
+xdt0 vdd vss vdd_sw en_lateb dt0b dt0 drv_line
+xdt1 vdd vss vdd_sw en_lateb dt1b dt1 drv_line
+xdt2 vdd vss vdd_sw en_lateb dt2b dt2 drv_line
+xdt3 vdd vss vdd_sw en_lateb dt3b dt3 drv_line
+xdt4 vdd vss vdd_sw en_lateb dt4b dt4 drv_line
+xdt5 vdd vss vdd_sw en_lateb dt5b dt5 drv_line
 
 * wire loads, longer runs to the input chopper
 xw1 ci1 vss cparasitic c=6f
@@ -124,6 +158,8 @@ xw14 coab vss cparasitic c=3f
 xw15 cob vss cparasitic c=3f
 xw16 cobb vss cparasitic c=3f
 xw17 cclk vss cparasitic c=4f
-xw18 pa vss cparasitic c=2f
-xw19 pb vss cparasitic c=2f
+xw18 pha vss cparasitic c=2f
+xw19 phb vss cparasitic c=2f
+xw20 hd vss cparasitic c=4f
+xw21 hdb vss cparasitic c=4f
 .ends clock_driver

@@ -1,8 +1,9 @@
-* Calibration logic: cupchop_ctrl in d_cosim between kit buffers
+* Calibration logic: cupchop_ctrl in d_cosim between kit buffers, on the switched rail
 * The deck that uses this cell defines the d_cosim model, since only the deck knows $ROOT:
 *   .model cupchop_ctrl_cosim d_cosim simulation="$ROOT/build/rtl/cupchop_cosim.so" delay=0.3n
-.subckt cupchop_logic vdd vss clk en cmp ready trim0 trim1 trim2 trim3 trim4 trim5
-+ chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk t0 t1 t2 t3 t4 t5
+* en is en_late, which releases the controller's reset only once its rail is up.
+.subckt cupchop_logic vdd vss clk en cmp ready t0 t1 t2 t3 t4 t5
++ chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk
 
 * input pins
 * clk goes straight into its bridge: a buffer there switching at 8 MHz tripled the run time,
@@ -18,14 +19,8 @@ aout [dready dtr0 dtr1 dtr2 dtr3 dtr4 dtr5 dchop dblank dcal dvgr do1r doutr dbe
 + [ready_a tr0_a tr1_a tr2_a tr3_a tr4_a tr5_a chop_a blank_a cal_a vgr_a o1r_a outr_a ben_a cclk_a]
 + cupchop_logic_out
 
-* output buffers
+* output buffers; the trim lines feed both the DAC drivers and the isolated pins
 xoready ready ready_a vdd vss sg13g2_buf_2
-xotrim0 trim0 tr0_a vdd vss sg13g2_buf_2
-xotrim1 trim1 tr1_a vdd vss sg13g2_buf_2
-xotrim2 trim2 tr2_a vdd vss sg13g2_buf_2
-xotrim3 trim3 tr3_a vdd vss sg13g2_buf_2
-xotrim4 trim4 tr4_a vdd vss sg13g2_buf_2
-xotrim5 trim5 tr5_a vdd vss sg13g2_buf_2
 xot0 t0 tr0_a vdd vss sg13g2_buf_2
 xot1 t1 tr1_a vdd vss sg13g2_buf_2
 xot2 t2 tr2_a vdd vss sg13g2_buf_2

@@ -1,5 +1,5 @@
 * cupchop second stage (G2) with Miller compensation and resistive CMFB
-.subckt stage2 vdd vss g2p g2n outp outn vsg_ref vocm ib outr outrb cms cmi
+.subckt stage2 vdd vss g2p g2n outp outn vsg_ref vocm ib outr outrb cms cmi en_late
 
 * input pair, 15 uA a side
 xmp_a outn g2p vdd vdd sg13_lv_pmos w=40u l=2u ng=8
@@ -46,4 +46,8 @@ xmn_rn g2n outr vsg_ref vss sg13_lv_nmos w=2u l=0.13u
 xmp_rn g2n outrb vsg_ref vdd sg13_lv_pmos w=2u l=0.13u
 xmn_ro outp outr outn vss sg13_lv_nmos w=2u l=0.13u
 xmp_ro outp outrb outn vdd sg13_lv_pmos w=2u l=0.13u
+
+* standby: gates at vdd so the input pair is off; long and narrow for little leakage onto g2 when on
+xmp_sp g2p en_late vdd vdd sg13_lv_pmos w=0.3u l=1u
+xmp_sn g2n en_late vdd vdd sg13_lv_pmos w=0.3u l=1u
 .ends

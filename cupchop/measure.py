@@ -79,6 +79,34 @@ def offset_uv(time, differential, spans, count=8):
     return window_mean(time, differential, start, stop) / GAIN * 1e6
 
 
+def first_step(time, source, after):
+    """(start, stop) of the first change of a piecewise-constant input after a time, or None."""
+    found = segments(time, source)
+    for (_, stop, _), (start, _, _) in zip(found, found[1:]):
+        if stop >= after:
+            return stop, start
+    return None
+
+
+def settled_periods(time, differential, spans, after, count=8, tolerance_uv=1.0):
+    """The last count whole periods after a time, once the output has settled.
+
+    The mean of the first half and of the second half must agree within tolerance_uv
+    input-referred, or the record is too short for an offset reading.
+    """
+    later = [span for span in spans if span[0] >= after]
+    if len(later) < count:
+        raise MeasureError(f"{len(later)} whole periods after {after * 1e6:.3f} us, {count} needed")
+    chosen = later[-count:]
+    half = count // 2
+    early = window_mean(time, differential, chosen[0][0], chosen[half - 1][1])
+    late = window_mean(time, differential, chosen[half][0], chosen[-1][1])
+    drift_uv = abs(late - early) / GAIN * 1e6
+    if drift_uv > tolerance_uv:
+        raise MeasureError(f"the output has not settled: its mean moves {drift_uv:.2f} uV input-referred")
+    return chosen
+
+
 def worst_ripple_mvpp(time, differential, spans):
     """Largest peak-to-peak of the differential output in any one whole period."""
     if not spans:

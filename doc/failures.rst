@@ -13,9 +13,11 @@ cause is the feedback chopper itself. At each edge every 0.5 pF Cfb moves from o
 other, so each output must deliver 0.5 pF times the output difference while the output chopper
 is open and G2 holds its gate on Cc. The outputs dip until G2 has supplied that charge.
 
-Not fixed yet. The ripple row stays in ``signoff/pending``. Slower feedback-chopper switches
-lower the peak but raise the gain error left after the 250 ns blank, so the fix needs a change
-of the feedback path that is reviewed first.
+Fixed by the output hold. G2's internal outputs o2p/o2n now carry the feedback chopper and
+CMFB2, and two 40 um transmission gates (``out_hold``) connect them to the pins except during
+the blank after each chopper edge. Cfb recharges from o2 while the pins hold on the ADC's 2 pF.
+The first whole-IP wake with the hold read 9.7 mV pp at tt, vcm 0.6 V (``signoff sim``,
+schematic), against 126 mV pp before.
 
 Standby current at ff_hot
 -------------------------
@@ -26,8 +28,11 @@ switch drivers, 0.85 uA in G2 and the rest under 0.15 uA a block. Gating the clo
 the logic in reset removes the dynamic current but not the leakage of about 200 standard
 cells at that corner.
 
-Not fixed yet. The standby row stays in ``signoff/pending``. A switched supply for the logic
-and the drivers, with clamps on the switch gates, is the candidate fix.
+Fixed by ``power_switch``: a PMOS header feeds ``vdd_sw`` to the controller, its buffers, the
+switch drivers and the comparator, and every gate line that must sit high while disabled ends
+in an always-on NAND of ``en_late``. Clamps on nodes that a ``vdd_sw`` cell drives were
+rejected, because the cell's PMOS would carry the clamp's current back into the rail. The
+standby bench then read 0.60 uA at ff_hot (``signoff sim``, schematic).
 
 Comparator hysteresis
 ---------------------
@@ -73,8 +78,8 @@ Operating point at ss_cold
 In the first sign-off run the whole-IP operating point failed at ss_cold (gain bench at vcm 0.3
 and 0.6 V, wake bench in three of eight mismatch samples): gmin and source stepping both
 failed, and the run stopped with 'timestep too small' at its first point. The other corners
-converge. Not fixed yet; the rows that lose their ss_cold runs stay pending. A power-up
-transient from zero volts, which needs no operating point, is the candidate fix.
+converge. The whole-IP benches now ramp the supply from 0 V over 1 us and start the transient
+with ``uic``, as at power-up, so no operating point is computed.
 
 Small-signal gain at ss_cold
 ----------------------------
@@ -82,8 +87,9 @@ Small-signal gain at ss_cold
 At ss_cold and vcm 0.9 V the ±2.5 mV gain reads 20.96 V/V while the ±25 mV gain reads
 19.84 V/V. Near mid-rail both devices of the 0.5 um feedback-chopper gates are weakly on at
 1.08 V and -20 C, so the feedback chopper's time constant approaches the 250 ns blank. With
-small outputs the switches sit at mid-rail for the whole period. Not fixed yet; wider
-feedback-chopper devices are the first thing to try, at the cost of charge injection.
+small outputs the switches sit at mid-rail for the whole period. The devices are now 4 um in
+two fingers. The block bench reads Ron x Cfb of 11.9 ns at ss_cold against 25 ns, and the
+injection lands on o2 inside the blank, where the hold keeps it off the pins.
 
 Tail-current probe name
 -----------------------
@@ -96,5 +102,43 @@ Gain against the trim code at the slow corners
 ----------------------------------------------
 
 The trim bench reads a gain change of 0.142 % (ss_hot) and 0.128 % (ss_cold) between codes 0 and
-63, against 0.1 %; tt reads 0.028 % and ff_hot 0.094 %. The cause has not been analysed yet.
-The row stays pending.
+63, against 0.1 %; tt reads 0.028 % and ff_hot 0.094 %. The cause was the bench, not the
+design. A forced code leaves up to 8 mV of G1 offset uncorrected, and its transient at release
+decays through rhigh with R x Ctot of about 11 us, so the first level, read 4 to 12 us after
+release, had not settled. The lower level, read 16 us later, agreed within 0.01 % between
+codes. With each level held 24 us, ss_hot reads 0.004 % at full scale and 0.046 % at
+±2.5 mV (scratch runs of the trim bench, schematic, with the output hold in place). The trim
+bench now holds each level 24 us.
+
+Input chopper time constant at ss_cold
+--------------------------------------
+
+The drawn input chopper's own bench read (Ron + 50 ohm) x 10 pF of 70.4 ns at ss_cold against
+40 ns, with Ron peaking at 7.0 kohm near 0.57 V, from the extraction and the schematic alike.
+The devices are now 20 um in four fingers, which read 35.5 ns. The blank absorbs the larger
+charge injection.
+
+Dead time of the sized-inverter drivers
+---------------------------------------
+
+The first sized-inverter delay, two inverters with 1.5 um channels, gave 0.38 ns of dead time
+between the feedback phases at tt against 2 to 5 ns. Gate capacitors on the first stage's
+output and 2 um channels now give 2.8 ns (tt) to 4.7 ns (ss_hot) in the clock-driver bench.
+
+Output hold injection against driver skew
+-----------------------------------------
+
+The hold's 40 um gates cancel their charge injection with half-size dummies only while the
+NMOS and PMOS gates switch together. Built as the other switch pairs, with the PMOS line one
+NAND after the NMOS line, hdb lagged hd by 150 ps, which reads 0.5 to 3.3 mV on the pins in the
+hold's bench. hd and hdb now come from a NOR and a NAND of equal depth, and the skew is 17 to
+27 ps over the corners in the clock-driver bench.
+
+Switched-rail decoupling area
+-----------------------------
+
+Holding the ``vdd_sw`` drop under 30 mV at the logic's clock edges took 75 pF of cap_cmim, about
+50 000 um2, larger than the capacitor array. Thin-oxide NMOS capacitors in inversion give the
+same capacitance in about 5 000 um2 and draw nothing in standby, where the rail is off. They
+leak through the gate while enabled, about 20 uA at ff_hot. The drop reads 28.5 mV at ff_hot
+and 20.5 mV at ss_cold in the power-switch bench.

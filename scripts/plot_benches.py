@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -55,10 +56,37 @@ def plot_gain(raw, out, title):
     finish(figure, axes, title, out)
 
 
+def plot_edge(raws, out, title):
+    """Pins and G2's internal outputs around the first chopper edge after ready, at full scale."""
+    figure, axes = plt.subplots(len(raws), 1, figsize=(7, 2.6 * len(raws)), sharex=True, squeeze=False)
+    axes = axes[:, 0]
+    for axis, (label, raw, vdd) in zip(axes, raws):
+        record = rawfile.read(raw)
+        time = record["time"]
+        ready = time[np.flatnonzero(record["v(ready)"] > vdd / 2)[0]]
+        chop = record["v(xdut.chop)"] > vdd / 2
+        edges = time[1:][chop[1:] != chop[:-1]]
+        edge = edges[edges > ready][0]
+        window = (time > edge - 0.1e-6) & (time < edge + 0.5e-6)
+        shown = (time[window] - edge) * 1e9
+        pins = record["v(outp)"] - record["v(outn)"]
+        internal = record["v(xdut.xcore.o2p)"] - record["v(xdut.xcore.o2n)"]
+        axis.plot(shown, internal[window] * 1e3, label="o2p - o2n")
+        axis.plot(shown, pins[window] * 1e3, label="outp - outn")
+        axis.set_ylabel(f"{label} (mV)")
+        axis.legend(loc="lower right", fontsize=8)
+    axes[-1].set_xlabel("time from the chopper edge (ns)")
+    axes[0].set_title(title)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wake", type=Path)
     parser.add_argument("--gain", type=Path)
+    parser.add_argument("--edge", nargs=3, action="append", metavar=("LABEL", "RAW", "VDD"),
+                        help="a wake record with o2 saved, for the edge plot; give it once per corner")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--label", default="tt, schematic")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
@@ -68,6 +96,9 @@ def main():
         plot_wake(arguments.wake, arguments.out / "wake.png", arguments.vdd, f"wake bench, {arguments.label}")
     if arguments.gain:
         plot_gain(arguments.gain, arguments.out / "gain.png", f"gain bench, {arguments.label}")
+    if arguments.edge:
+        raws = [(label, Path(raw), float(vdd)) for label, raw, vdd in arguments.edge]
+        plot_edge(raws, arguments.out / "edge.png", "output hold at a chopper edge, +25 mV, vcm 0.9 V, schematic")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import pytest
 from cupchop import loops, measure
 from tests import records
 from benches.gain_post import gain_figures
+from benches.wake_post import wake_figures
 
 VDD = records.VDD
 
@@ -203,3 +204,51 @@ def test_no_crossover_fails():
     frequency = np.logspace(1, 3, 101)
     with pytest.raises(measure.MeasureError):
         loops.phase_margin(frequency, np.full(frequency.size, 0.5 + 0j))
+
+
+def test_wake_known_answer():
+    figures = wake_figures(records.wake_record(offset=10e-6, ripple=4e-3), VDD)
+    assert figures["offset_uv"] == pytest.approx(10.0, abs=0.05)
+    assert figures["ripple_mvpp"] == pytest.approx(4.0, rel=0.01)
+    assert figures["ready_after_cal_us"] == pytest.approx(18.25, abs=0.01)
+    assert figures["trim_code"] == 32
+
+
+def test_wake_ripple_leaves_out_the_step():
+    """The 500 mV step lies in a period of its own, which the ripple must never include."""
+    record = records.wake_record(ripple=2e-3)
+    figures = wake_figures(record, VDD)
+    assert figures["ripple_mvpp"] < 2.1
+    time = record["time"]
+    spans = measure.periods(time, record["v(xdut.chop)"], VDD, 31.5e-6, time[-1])
+    differential = record["v(outp)"] - record["v(outn)"]
+    assert measure.worst_ripple_mvpp(time, differential, spans) > 250
+
+
+def test_wake_ripple_in_the_full_scale_periods_counts():
+    record = records.wake_record(ripple=2e-3)
+    time = record["time"]
+    bump = np.where((time > 36e-6) & (time < 36.1e-6), 30e-3, 0.0)
+    record["v(outp)"] = record["v(outp)"] + bump / 2
+    record["v(outn)"] = record["v(outn)"] - bump / 2
+    assert wake_figures(record, VDD)["ripple_mvpp"] == pytest.approx(32.0, rel=0.02)
+
+
+def test_wake_offset_not_settled_fails():
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        wake_figures(records.wake_record(tau=3e-6), VDD)
+
+
+def test_rewake_takes_the_second_wake():
+    record = records.wake_record(offset=-5e-6, ripple=3e-3, stop=90.5e-6, wakes=2)
+    figures = wake_figures(record, VDD)
+    assert figures["offset_uv"] == pytest.approx(-5.0, abs=0.05)
+    assert figures["ripple_mvpp"] == pytest.approx(3.0, rel=0.01)
+    assert figures["ready_after_cal_us"] == pytest.approx(18.25, abs=0.01)
+
+
+def test_wake_without_ready_fails():
+    record = records.wake_record()
+    record["v(ready)"] = record["v(ready)"] * 0
+    with pytest.raises(measure.MeasureError, match="no rise"):
+        wake_figures(record, VDD)

@@ -19,11 +19,13 @@ rclk clk_s clk 100
 ven en_s 0 pulse(0 {vdd} 1u 1n 1n 100u 200u)
 ren en_s en 1k
 
-xlogic vdd 0 clk en cmp ready trim0 trim1 trim2 trim3 trim4 trim5 chop blank cal vg_rst o1_rst out_rst
-+ bias_en cmp_clk t0 t1 t2 t3 t4 t5 cupchop_logic
-xdrv vdd 0 chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk t0 t1 t2 t3 t4 t5
-+ ci1 ci1b ci2 ci2b ci3 ci3b ci4 ci4b cfa cfab cfb cfbb coa coab cob cobb vgr vgrb o1r o1rb outr outrb
-+ ben benb cclk dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b clock_driver
+xlogic vdd 0 clk en cmp ready t0 t1 t2 t3 t4 t5 chop blank cal vg_rst o1_rst out_rst
++ bias_en cmp_clk cupchop_logic
+ven_lateb en_lateb 0 0
+xdrv vdd 0 vdd en en_lateb chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk t0 t1 t2 t3 t4 t5
++ ci1 ci1b ci2 ci2b ci3 ci3b ci4 ci4b cfa cfab cfb cfbb coa coab cob cobb hd hdb
++ vgr o1r o1rb outr outrb ben benb cclk dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b
++ clock_driver
 
 * switch gate loads
 cl1 ci1 0 20f
@@ -34,16 +36,17 @@ cl5 ci3 0 20f
 cl6 ci3b 0 20f
 cl7 ci4 0 20f
 cl8 ci4b 0 20f
-cl9 cfa 0 2f
-cl10 cfab 0 2f
-cl11 cfb 0 2f
-cl12 cfbb 0 2f
+cl9 cfa 0 20f
+cl10 cfab 0 20f
+cl11 cfb 0 20f
+cl12 cfbb 0 20f
 cl13 coa 0 3f
 cl14 coab 0 3f
 cl15 cob 0 3f
 cl16 cobb 0 3f
 cl17 vgr 0 5f
-cl18 vgrb 0 5f
+cl18 hd 0 230f
+cl38 hdb 0 200f
 cl19 o1r 0 5f
 cl20 o1rb 0 5f
 cl21 outr 0 10f
@@ -66,12 +69,12 @@ cl37 dt5b 0 5f
 
 * pin loads
 cp0 ready 0 100f
-cp1 trim0 0 100f
-cp2 trim1 0 100f
-cp3 trim2 0 100f
-cp4 trim3 0 100f
-cp5 trim4 0 100f
-cp6 trim5 0 100f
+cp1 t0 0 100f
+cp2 t1 0 100f
+cp3 t2 0 100f
+cp4 t3 0 100f
+cp5 t4 0 100f
+cp6 t5 0 100f
 
 * bench comparator: offset against the DAC code read from the trim drivers, latched on cclk
 bdac dac 0 v = {lsb}*(v(dt0) + 2*v(dt1) + 4*v(dt2) + 8*v(dt3) + 16*v(dt4) + 32*v(dt5))/{vdd}
@@ -99,22 +102,22 @@ boff off_sum 0 v = v(ready) + v(chop) + v(blank) + v(cal) + v(vg_rst) + v(o1_rst
 .meas tran ready_after_cal_us param='(t_ready - t_cal)*1e6'
 
 * disabled state, before en rises
-.meas tran off0 find v(trim0) at=0.9u
-.meas tran off1 find v(trim1) at=0.9u
-.meas tran off2 find v(trim2) at=0.9u
-.meas tran off3 find v(trim3) at=0.9u
-.meas tran off4 find v(trim4) at=0.9u
-.meas tran off5 find v(trim5) at=0.9u
+.meas tran off0 find v(t0) at=0.9u
+.meas tran off1 find v(t1) at=0.9u
+.meas tran off2 find v(t2) at=0.9u
+.meas tran off3 find v(t3) at=0.9u
+.meas tran off4 find v(t4) at=0.9u
+.meas tran off5 find v(t5) at=0.9u
 .meas tran off_code param='off0/vdd + 2*off1/vdd + 4*off2/vdd + 8*off3/vdd + 16*off4/vdd + 32*off5/vdd'
 .meas tran off_sum_v find v(off_sum) at=0.9u
 
 * final code at the pins
-.meas tran c0 find v(trim0) at={t_end - 0.1u}
-.meas tran c1 find v(trim1) at={t_end - 0.1u}
-.meas tran c2 find v(trim2) at={t_end - 0.1u}
-.meas tran c3 find v(trim3) at={t_end - 0.1u}
-.meas tran c4 find v(trim4) at={t_end - 0.1u}
-.meas tran c5 find v(trim5) at={t_end - 0.1u}
+.meas tran c0 find v(t0) at={t_end - 0.1u}
+.meas tran c1 find v(t1) at={t_end - 0.1u}
+.meas tran c2 find v(t2) at={t_end - 0.1u}
+.meas tran c3 find v(t3) at={t_end - 0.1u}
+.meas tran c4 find v(t4) at={t_end - 0.1u}
+.meas tran c5 find v(t5) at={t_end - 0.1u}
 .meas tran sar_code param='c0/vdd + 2*c1/vdd + 4*c2/vdd + 8*c3/vdd + 16*c4/vdd + 32*c5/vdd'
 .meas tran code_error param='sar_code - code_expected'
 

@@ -19,7 +19,7 @@ egp gpx vsg_ref vid 0 0.5
 egn gnx vsg_ref vid 0 -0.5
 rgp gpx g2p 2k
 rgn gnx g2n 2k
-x2 vs2 0 g2p g2n outp outn vsg_ref vocm ib2 outr outrb cms2 cms2 stage2
+x2 vs2 0 g2p g2n outp outn vsg_ref vocm ib2 outr outrb cms2 cms2 vdd stage2
 cp outp 0 2.5p
 cn outn 0 2.5p
 icp 0 outp pwl(0 0 1u 0 1.001u 1u)
@@ -36,7 +36,7 @@ bgp gp3x 0 v = v(vsg_ref) - 50 * v(vf3)
 bgn gn3x 0 v = v(vsg_ref) + 50 * v(vf3)
 rgp3 gp3x g2p3 2k
 rgn3 gn3x g2n3 2k
-x3 vs3 0 g2p3 g2n3 outp3 outn3 vsg_ref vocm ib3 outr outrb cms3 cms3 stage2
+x3 vs3 0 g2p3 g2n3 outp3 outn3 vsg_ref vocm ib3 outr outrb cms3 cms3 vdd stage2
 cp3 outp3 0 2.5p
 cn3 outn3 0 2.5p
 
@@ -56,7 +56,7 @@ c1p o1p 0 100f
 c1n o1n 0 100f
 rchp o1p g2p4 2k
 rchn o1n g2n4 2k
-x4 vs4 0 g2p4 g2n4 outp4 outn4 vsg_ref vocm ib4 outr outrb cms4 cms4 stage2
+x4 vs4 0 g2p4 g2n4 outp4 outn4 vsg_ref vocm ib4 outr outrb cms4 cms4 vdd stage2
 cl4p outp4 0 2p
 cl4n outn4 0 2p
 cfbp outn4 vgp 0.5p

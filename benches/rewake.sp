@@ -1,0 +1,42 @@
+cupchop rewake bench: a full-scale wake, 5 us asleep, then a zero-input wake
+* Whole IP as transistors, with the calibration logic co-simulated (d_cosim).
+* The supply ramps from 0 V with no operating point. The second wake's offset and ripple are
+* the figures, from benches/wake_post.py on rewake.raw.
+.param vcm=0.6
+.param vin1=25m
+.include circuits/cupchop_logic.spice
+.include circuits/core.spice
+.include circuits/cupchop.spice
+.model cupchop_ctrl_cosim d_cosim simulation="$ROOT/build/rtl/cupchop_cosim.so" delay=0.3n
+
+* supplies; the reference has its own bench supply so vdd carries the IP alone
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrefsup refsup 0 pwl(0 0 1u {vdd})
+iiref refsup iref dc 5u
+
+* shunt through 50 ohm a side, 5 ns steps
+vsrcp srcp 0 pwl(0 {vcm+vin1/2} 38.5u {vcm+vin1/2} 38.505u {vcm})
+vsrcn srcn 0 pwl(0 {vcm-vin1/2} 38.5u {vcm-vin1/2} 38.505u {vcm})
+rsrcp srcp inp 50
+rsrcn srcn inn 50
+
+* 8 MHz clock as a sine through 50 ohm; the controller's bridge squares it at vdd/2.
+* A pulse source's corners restart ngspice's time step four times a period, which
+* tripled the run time of this bench.
+vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
+rclk clksrc clk 50
+ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd} 37u {vdd} 37.001u 0 42u 0 42.001u {vdd})
+ren ensrc en 50
+
+xdut vdd 0 inp inn outp outn iref clk en ready trim0 trim1 trim2 trim3 trim4 trim5 cupchop
+
+* ADC sampling capacitors
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+save v(outp) v(outn) v(en) v(ready) v(xdut.chop) v(xdut.cal) v(srcp) v(srcn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 5n 90.5u 0 20n uic
+write rewake.raw
+.endc
+.end

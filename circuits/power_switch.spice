@@ -1,0 +1,104 @@
+* Power switch for the logic and drivers, with the always-on enable and output isolation
+
+* Isolated output pin: 0 while en_late is low, else the switched-domain signal
+.subckt power_switch_iso vdd vss en_late a y
+xnand_pa yb en_late vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnand_pb yb a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnand_na yb en_late nand_m vss sg13_lv_nmos w=0.5u l=0.13u
+xnand_nb nand_m a vss vss sg13_lv_nmos w=0.5u l=0.13u
+* The stacked pull-up is the only path with the full supply across it while disabled, and
+* still drives a 50 fF pin in about 1 ns.
+xout_p1 out_m yb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xout_p2 y yb out_m vdd sg13_lv_pmos w=1u l=0.13u
+xout_n y yb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xw_yb yb vss cparasitic c=2f
+.ends power_switch_iso
+
+.subckt power_switch vdd vss en vdd_sw en_late en_lateb ready_sw t0_sw t1_sw t2_sw t3_sw t4_sw t5_sw
++ ready trim0 trim1 trim2 trim3 trim4 trim5
+
+* header
+* 100 um at L = 0.5 um: about 0.07 uA off at ff, 110 C, 1.32 V and 70 ohm on at ss, -20 C.
+* A longer L loses on-resistance faster than it saves leakage.
+xhdr vdd_sw hdr_g vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20
+xw_hdr hdr_g vss cparasitic c=20f
+
+* decoupling, about 75 pF
+* Thin-oxide NMOS capacitors in inversion, eight times denser than cap_cmim. They draw nothing
+* in standby, since vdd_sw is off then. 5 um by 4 um fingers keep the channel fast for 1 ns peaks.
+xdec0 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec1 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec2 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec3 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec4 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec5 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec6 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec7 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec8 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec9 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec10 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+xdec11 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+
+* header gate
+* The weak pull-down turns the header on slowly to limit the inrush into the decoupling.
+* Once en_late is high the strong pull-down holds the header fully on.
+xgoff hdr_g en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgsoft_a hdr_g en gsoft vss sg13_lv_nmos w=0.3u l=2u
+xgsoft_b gsoft en vss vss sg13_lv_nmos w=0.3u l=2u
+xgfull_a hdr_g en_late gfull vss sg13_lv_nmos w=1u l=0.13u
+xgfull_b gfull en vss vss sg13_lv_nmos w=1u l=0.13u
+
+* enable inverse
+xenb_p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xenb_na enb en enb_m vss sg13_lv_nmos w=0.5u l=0.13u
+xenb_nb enb_m en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xw_enb enb vss cparasitic c=5f
+
+* rail comparator
+* Mb sources four times the reference current at vdd_sw = vdd and Nb sinks one eighth of it, so
+* sense rises once vdd_sw is within about VT * ln(32) of vdd (89 to 95 % of vdd on a slow ramp).
+* Mb has its n-well on vdd, so none of its junctions can forward-bias while vdd_sw is down.
+xcmp_sa cmp_t enb vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+xcmp_sb cmp_s en_late cmp_t vdd sg13_lv_pmos w=0.5u l=0.3u
+xcmp_r cmp_s nref vss rhigh w=0.5u l=368u
+xcmp_na nref nref vss vss sg13_lv_nmos w=8u l=2u ng=8
+xcmp_nc g nref cmp_n vss sg13_lv_nmos w=8u l=2u ng=8
+xcmp_ne cmp_n en vss vss sg13_lv_nmos w=1u l=0.13u
+xcmp_ma g g vdd vdd sg13_lv_pmos w=2u l=0.5u
+xcmp_mb sense g vdd_sw vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xcmp_nb sense nref vss vss sg13_lv_nmos w=1u l=2u
+xw_nref nref vss cparasitic c=5f
+xw_g g vss cparasitic c=5f
+xw_sense sense vss cparasitic c=5f
+
+* sense latch and reset
+* Once en_late is high the latch holds sense and the comparator is switched off, so the
+* clock-edge dips on vdd_sw can never reset the controller. en low clears it.
+xlat_pa lat_m enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xlat_pb sense en_lateb lat_m vdd sg13_lv_pmos w=0.5u l=0.13u
+xlat_n sense enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* en_late and en_lateb, sized for about 0.3 pF each
+* Each last stage stacks the device that is off while disabled.
+xlate_pa late_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlate_pb late_b sense vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlate_na late_b en late_m vss sg13_lv_nmos w=1u l=0.13u
+xlate_nb late_m sense vss vss sg13_lv_nmos w=1u l=0.13u
+xw_late late_b vss cparasitic c=5f
+xel_pa el_m late_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xel_pb en_late late_b el_m vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xel_n en_late late_b vss vss sg13_lv_nmos w=2u l=0.13u
+xelb_p en_lateb en_late vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xelb_na en_lateb en_late elb_m vss sg13_lv_nmos w=2u l=0.13u
+xelb_nb elb_m en_late vss vss sg13_lv_nmos w=2u l=0.13u
+
+* output isolation
+xiso_ready vdd vss en_late ready_sw ready power_switch_iso
+xiso_trim0 vdd vss en_late t0_sw trim0 power_switch_iso
+xiso_trim1 vdd vss en_late t1_sw trim1 power_switch_iso
+xiso_trim2 vdd vss en_late t2_sw trim2 power_switch_iso
+xiso_trim3 vdd vss en_late t3_sw trim3 power_switch_iso
+xiso_trim4 vdd vss en_late t4_sw trim4 power_switch_iso
+xiso_trim5 vdd vss en_late t5_sw trim5 power_switch_iso
+
+.ends power_switch

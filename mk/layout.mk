@@ -1,0 +1,48 @@
+# Drawn blocks: GDS, and the kit's KLayout DRC and LVS with the own rule check
+#
+# The kit's LVS extracts ntap1 and ptap1 as devices and wants M and C cards, so each block is
+# compared against a copy of its schematic with bulks on the tap nets, the taps added with
+# their drawn area and perimeter, and the wire loads and shorted dummies left out.
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+LAYOUT_BLOCKS := cap_array chopper_in
+
+# tap rows as drawn, and their drawn area and perimeter
+LVS_TAPS_chopper_in := Rtapn vdd well ntap1 a=17.12p p=36.24u;Rtapp vss sub ptap1 a=17.12p p=36.24u
+
+.PHONY: layout layout-check layout-rules
+
+layout:
+	$(PYTHON_EXE) layout/draw_core.py
+
+layout-check: $(LAYOUT_BLOCKS:%=layout-check-%)
+
+# the own rule script alone, for CI; signoff runs the kit's DRC and LVS there
+layout-rules: layout
+	for block in $(LAYOUT_BLOCKS); do $(PYTHON_EXE) layout/check_rules.py build/layout/$$block.gds --topcell $$block || exit 1; done
+
+.PRECIOUS: build/lvs/%.cdl
+
+build/lvs/%.cdl: circuits/%.spice mk/layout.mk
+	mkdir -p $(@D)
+	sed -e '/cparasitic/d' -e '/ vss vss cap_cmim/d' \
+	    -e 's/^x\([^ ]*\) \(.*cap_cmim\)/C\1 \2/' \
+	    -e 's/^x\([^ ]*\) \([^ ]* [^ ]* [^ ]*\) [^ ]* sg13_lv_nmos/M\1 \2 sub sg13_lv_nmos/' \
+	    -e 's/^x\([^ ]*\) \([^ ]* [^ ]* [^ ]*\) [^ ]* sg13_lv_pmos/M\1 \2 well sg13_lv_pmos/' $< \
+	  | awk -v taps='$(LVS_TAPS_$*)' '/^\.ends/ { n = split(taps, tap, ";"); for (i = 1; i <= n; i++) print tap[i] } { print }' > $@
+
+# One thread each, one check at a time. The density rules are left out because they judge a
+# whole chip and fail on any small block.
+layout-check-%: build/lvs/%.cdl layout
+	mkdir -p build/drc
+	$(PYTHON_EXE) $(KLAYOUT_TECH)/drc/run_drc.py --path=build/layout/$*.gds --topcell=$* --mp=1 \
+	  --no_density --run_dir=build/drc/$* > build/drc/$*.log 2>&1 || (tail -3 build/drc/$*.log; false)
+	$(PYTHON_EXE) $(KLAYOUT_TECH)/lvs/run_lvs.py --layout=build/layout/$*.gds --netlist=$< \
+	  --run_dir=build/lvs/$* --topcell=$* > build/lvs/$*.log 2>&1 || (tail -3 build/lvs/$*.log; false)
+	grep -q 'Comparison mode: PASS' build/lvs/$*.log
+	$(PYTHON_EXE) layout/check_rules.py build/layout/$*.gds --topcell $*
+
+doc/plots/core_layout.png: layout/draw_core.py
+	$(PYTHON_EXE) layout/draw_core.py
+	$(PYTHON_EXE) layout/draw_core.py --picture $@
