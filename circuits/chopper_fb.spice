@@ -17,7 +17,4 @@ xp3 outp cfbb fbp vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xn4 outn cfb fbn vss sg13_lv_nmos w=4u l=0.13u ng=2
 xp4 outn cfbb fbn vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* wire loads
-xw1 fbp vss cparasitic c=3f
-xw2 fbn vss cparasitic c=3f
 .ends chopper_fb

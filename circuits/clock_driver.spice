@@ -106,9 +106,9 @@ xgbx vdd_sw vss blank blank_d2 nblank_ext drv_nor2
 xgbxi vdd_sw vss nblank_ext blank_ext drv_inv
 xgh vdd_sw vss blank_ext calb hclosed drv_nand2 wn=1u wp=1u
 xghb vdd_sw vss hclosed hclosedb drv_inv wn=1u wp=2u
-xdhn vdd vss en_lateb hclosedb hd drv_nor2 wn=2u wp=8u
+xdhn vdd vss en_lateb hclosedb hd drv_nor2 wn=2u wp=1.2u
 xghd vdd_sw vss hclosedb hclosedd drv_inv wn=1u wp=2u
-xdhp vdd vss en_late hclosedd hdb drv_nand2 wn=4u wp=6u
+xdhp vdd vss en_late hclosedd hdb drv_nand2 wn=0.5u wp=6u
 xkhn vdd vss hd hdb drv_inv
 xkhp vdd vss hdb hd drv_inv
 

@@ -20,8 +20,4 @@ xr2 s3 s4 vss rhigh w=0.5u l=3.5u
 * vcmc diode, 10 fingers against 4 in each OTA source
 xpd vcmc vcmc vdd vdd sg13_lv_pmos w=5u l=0.5u ng=10
 
-* wire loads
-xw1 vcmc vss cparasitic c=3f
-xw2 s2 vss cparasitic c=2f
-xw3 s4 vss cparasitic c=2f
 .ends cmfb

@@ -48,14 +48,4 @@ xpsc2 sr vcmc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=4
 xnrst o1p o1r o1n vss sg13_lv_nmos w=1u l=0.13u
 xprst o1p o1rb o1n vdd sg13_lv_pmos w=1u l=0.13u
 
-* wire loads
-xw1 o1p vss cparasitic c=5f
-xw2 o1n vss cparasitic c=5f
-xw3 fl vss cparasitic c=5f
-xw4 fr vss cparasitic c=5f
-xw5 tail vss cparasitic c=5f
-xw6 vgp vss cparasitic c=5f
-xw7 vgn vss cparasitic c=5f
-xw8 vbn vss cparasitic c=5f
-xw9 vcmc vss cparasitic c=3f
 .ends ota

@@ -23,21 +23,29 @@ xw_yb yb vss cparasitic c=2f
 xhdr vdd_sw hdr_g vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20
 xw_hdr hdr_g vss cparasitic c=20f
 
-* decoupling, about 75 pF
-* Thin-oxide NMOS capacitors in inversion, eight times denser than cap_cmim. They draw nothing
-* in standby, since vdd_sw is off then. 5 um by 4 um fingers keep the channel fast for 1 ns peaks.
-xdec0 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec1 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec2 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec3 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec4 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec5 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec6 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec7 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec8 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec9 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec10 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
-xdec11 vss vdd_sw vss vss sg13_lv_nmos w=100u l=4u ng=20
+* decoupling, 75 pF
+* The header supplies the average current and this capacitor the 2 pC of each clock edge,
+* which keeps the dip under 30 mV. cap_cmim sits above Metal5, so it can be placed over the logic.
+xdec0 vdd_sw vss cap_cmim w=50u l=50u
+xdec1 vdd_sw vss cap_cmim w=50u l=50u
+xdec2 vdd_sw vss cap_cmim w=50u l=50u
+xdec3 vdd_sw vss cap_cmim w=50u l=50u
+xdec4 vdd_sw vss cap_cmim w=50u l=50u
+xdec5 vdd_sw vss cap_cmim w=50u l=50u
+xdec6 vdd_sw vss cap_cmim w=50u l=50u
+xdec7 vdd_sw vss cap_cmim w=50u l=50u
+xdec8 vdd_sw vss cap_cmim w=50u l=50u
+xdec9 vdd_sw vss cap_cmim w=50u l=50u
+xdec10 vdd_sw vss cap_cmim w=50u l=50u
+xdec11 vdd_sw vss cap_cmim w=50u l=50u
+xdec12 vdd_sw vss cap_cmim w=50u l=50u
+xdec13 vdd_sw vss cap_cmim w=50u l=50u
+xdec14 vdd_sw vss cap_cmim w=50u l=50u
+xdec15 vdd_sw vss cap_cmim w=50u l=50u
+xdec16 vdd_sw vss cap_cmim w=50u l=50u
+xdec17 vdd_sw vss cap_cmim w=50u l=50u
+xdec18 vdd_sw vss cap_cmim w=50u l=50u
+xdec19 vdd_sw vss cap_cmim w=50u l=50u
 
 * header gate
 * The weak pull-down turns the header on slowly to limit the inrush into the decoupling.

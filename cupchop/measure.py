@@ -88,11 +88,13 @@ def first_step(time, source, after):
     return None
 
 
-def settled_periods(time, differential, spans, after, count=8, tolerance_uv=1.0):
+def settled_periods(time, differential, spans, after, count=8, tolerance_uv=2.0):
     """The last count whole periods after a time, once the output has settled.
 
     The mean of the first half and of the second half must agree within tolerance_uv
-    input-referred, or the record is too short for an offset reading.
+    input-referred, or the record is too short for an offset reading. At reltol 1e-3 the
+    period means of a settled output still step by up to 2 uV, so a finer check would judge
+    the simulator rather than the circuit.
     """
     later = [span for span in spans if span[0] >= after]
     if len(later) < count:

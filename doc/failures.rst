@@ -134,11 +134,13 @@ NAND after the NMOS line, hdb lagged hd by 150 ps, which reads 0.5 to 3.3 mV on 
 hold's bench. hd and hdb now come from a NOR and a NAND of equal depth, and the skew is 17 to
 27 ps over the corners in the clock-driver bench.
 
-Switched-rail decoupling area
------------------------------
+Switched-rail decoupling
+------------------------
 
-Holding the ``vdd_sw`` drop under 30 mV at the logic's clock edges took 75 pF of cap_cmim, about
-50 000 um2, larger than the capacitor array. Thin-oxide NMOS capacitors in inversion give the
-same capacitance in about 5 000 um2 and draw nothing in standby, where the rail is off. They
-leak through the gate while enabled, about 20 uA at ff_hot. The drop reads 28.5 mV at ff_hot
-and 20.5 mV at ss_cold in the power-switch bench.
+Holding the ``vdd_sw`` drop under 30 mV at the logic's clock edges takes 75 pF, which as
+cap_cmim covers about 50 000 um2, more than the capacitor array. Thin-oxide NMOS capacitors in
+inversion would need about 5 000 um2 and draw nothing in standby, and they read 28.5 mV at
+ff_hot in the power-switch bench. With reltol 1e-3, though, that bench stopped with 'timestep too
+small' at 1.32 V and -20 C (the ss and ff crossings of ``make crossings``) while the rail came up
+into the MOS capacitors, and passed with cap_cmim or with reltol 1e-4. The decoupling is cap_cmim
+again. It lies above Metal5, so the drawn block can place it over the logic.

@@ -75,50 +75,77 @@ def place(cell, child, x, y):
     cell.insert(db.DCellInstArray(child.cell_index(), shift(x, y)))
 
 
-# ---------------------------------------------------------------- chopper_in
+# ---------------------------------------------------------------- choppers
 
-# Switch column, in um from the NMOS active's lower left corner. The PMOS sits above it and
-# the source/drain strips of both devices run straight through the gap between them. Even
-# strips go to the input, odd ones to the plate.
-SWITCH_WIDTH, FINGERS = 20.0, 4
-FINGER = SWITCH_WIDTH / FINGERS
 FINGER_PITCH = 0.51
-STRIPS = [0.15 + FINGER_PITCH * k for k in range(FINGERS + 1)]
-DEVICE = FINGER_PITCH * FINGERS + 0.3
-GATE_X = (0.34, 0.47 + FINGER_PITCH * (FINGERS - 1))
-GATE_MIDDLE = sum(GATE_X) / 2
-NMOS_Y, PMOS_Y = 0.0, FINGER + 3.0
-TRACK_PLATE, TRACK_OUTER, TRACK_INNER = FINGER + 0.69, FINGER + 1.39, FINGER + 2.09
 TRACK_HALF = 0.19
-BRIDGE_Y = (FINGER + 1.64, FINGER + 1.84)  # Metal3 crossing between the two input tracks
-PTAP_Y, NTAP_Y = -2.2, PMOS_Y + FINGER + 1.3
-BOTTOM, TOP = -3.6, NTAP_Y + 1.9
-COLUMN_PITCH = DEVICE + 1.68
-AXIS = COLUMN_PITCH + DEVICE + 1.2  # signal axis, between the p-side and n-side switches
 
 
-def gate_contact(cell, y_bar, trans):
+class Switches:
+    """Switch column of a chopper, in um from the NMOS active's lower left corner.
+
+    The PMOS sits above the NMOS and the source/drain strips of both devices run straight
+    through the gap between them. Even strips go to the input, odd ones to the plate.
+    """
+
+    def __init__(self, width, fingers):
+        self.width, self.fingers = width, fingers
+        self.finger = finger = width / fingers
+        self.strips = [0.15 + FINGER_PITCH * k for k in range(fingers + 1)]
+        self.device = FINGER_PITCH * fingers + 0.3
+        self.gate_x = (0.34, 0.47 + FINGER_PITCH * (fingers - 1))
+        self.gate_middle = sum(self.gate_x) / 2
+        self.nmos_y, self.pmos_y = 0.0, finger + 3.0
+        self.track_plate = finger + 0.69
+        self.track_outer, self.track_inner = finger + 1.39, finger + 2.09
+        self.bridge_y = (finger + 1.64, finger + 1.84)  # Metal3 crossing between the two input tracks
+        self.ptap_y, self.ntap_y = -2.2, self.pmos_y + finger + 1.3
+        self.bottom, self.top = -3.6, self.ntap_y + 1.9
+        self.column_pitch = self.device + 1.68
+        self.axis = self.column_pitch + self.device + 1.2  # between the p-side and n-side switches
+        self.left, self.right = -1.0, 2 * self.axis + 1.0
+
+    def columns(self):
+        """(x, mirrored, input track) of the four columns, left to right."""
+        inner, axis = self.column_pitch, self.axis
+        return [(0.0, False, self.track_outer), (inner, False, self.track_inner),
+                (2 * axis - inner, True, self.track_inner), (2 * axis, True, self.track_outer)]
+
+    def gate_line(self, x, mirror):
+        middle = x - self.gate_middle if mirror else x + self.gate_middle
+        return middle - 0.1, middle + 0.1
+
+
+CHOPPER_IN = Switches(20.0, 4)
+CHOPPER_FB = Switches(4.0, 2)
+
+
+def gate_contact(cell, y_bar, trans, switches=CHOPPER_IN):
     """Poly bar across the fingers, with a contact, a Metal1 pad and a Via1 in its middle."""
-    rect(cell, "GatPoly", GATE_X[0], y_bar, GATE_X[1], y_bar + 0.44, trans)
-    rect(cell, "Cont", GATE_MIDDLE - 0.08, y_bar + 0.14, GATE_MIDDLE + 0.08, y_bar + 0.30, trans)
-    rect(cell, "Metal1", GATE_MIDDLE - 0.16, y_bar + 0.04, GATE_MIDDLE + 0.16, y_bar + 0.40, trans)
-    rect(cell, "Via1", GATE_MIDDLE - 0.095, y_bar + 0.125, GATE_MIDDLE + 0.095, y_bar + 0.315, trans)
+    gate_x, middle = switches.gate_x, switches.gate_middle
+    rect(cell, "GatPoly", gate_x[0], y_bar, gate_x[1], y_bar + 0.44, trans)
+    rect(cell, "Cont", middle - 0.08, y_bar + 0.14, middle + 0.08, y_bar + 0.30, trans)
+    rect(cell, "Metal1", middle - 0.16, y_bar + 0.04, middle + 0.16, y_bar + 0.40, trans)
+    rect(cell, "Via1", middle - 0.095, y_bar + 0.125, middle + 0.095, y_bar + 0.315, trans)
 
 
-def transmission_gate(cell, nmos, pmos, x, mirror, track):
+def transmission_gate(cell, nmos, pmos, x, mirror, track, switches=CHOPPER_IN):
+    s = switches
     trans = db.DCplxTrans(1, 180, True, x, 0) if mirror else shift(x, 0)
-    for child, y in ((nmos, NMOS_Y), (pmos, PMOS_Y)):
+    for child, y in ((nmos, s.nmos_y), (pmos, s.pmos_y)):
         cell.insert(db.DCellInstArray(child.cell_index(), trans * shift(0, y)))
 
-    gate_contact(cell, NMOS_Y - 0.62, trans)
-    rect(cell, "Metal2", GATE_MIDDLE - 0.1, BOTTOM, GATE_MIDDLE + 0.1, NMOS_Y - 0.25, trans)
-    gate_contact(cell, PMOS_Y + FINGER + 0.18, trans)
-    rect(cell, "Metal2", GATE_MIDDLE - 0.1, PMOS_Y + FINGER + 0.25, GATE_MIDDLE + 0.1, TOP, trans)
+    gate_contact(cell, s.nmos_y - 0.62, trans, s)
+    rect(cell, "Metal2", s.gate_middle - 0.1, s.bottom, s.gate_middle + 0.1, s.nmos_y - 0.25, trans)
+    gate_contact(cell, s.pmos_y + s.finger + 0.18, trans, s)
+    rect(cell, "Metal2", s.gate_middle - 0.1, s.pmos_y + s.finger + 0.25, s.gate_middle + 0.1, s.top,
+         trans)
 
     # source and drain strips through the gap
-    for index, strip in enumerate(STRIPS):
-        level = TRACK_PLATE if index % 2 else track
-        rect(cell, "Metal1", strip - 0.105, NMOS_Y + FINGER - 0.2, strip + 0.105, PMOS_Y + 0.2, trans)
+    for index, strip in enumerate(s.strips):
+        level = s.track_plate if index % 2 else track
+        rect(cell, "Metal1", strip - 0.105, s.nmos_y + s.finger - 0.2, strip + 0.105, s.pmos_y + 0.2,
+             trans)
         rect(cell, "Via1", strip - 0.095, level - 0.095, strip + 0.095, level + 0.095, trans)
 
 
@@ -126,51 +153,81 @@ def track(cell, layer, x1, x2, y):
     rect(cell, layer, x1, y - TRACK_HALF, x2, y + TRACK_HALF)
 
 
-def chopper_in(layout):
-    cell = layout.create_cell("chopper_in")
-    size = {"w": f"{SWITCH_WIDTH:g}u", "l": "0.13u", "ng": str(FINGERS)}
+def switch_quad(layout, name, s, plates, inputs):
+    """Four transmission gates with their wells, tap rows and signal tracks, gates unlabelled.
+
+    The two switches of the p plate stand left of the signal axis and those of the n plate are
+    mirrored on the right. The first input reaches the outer columns and the second the inner
+    ones, crossing the first on a Metal3 bridge at the axis.
+    """
+    cell = layout.create_cell(name)
+    size = {"w": f"{s.width:g}u", "l": "0.13u", "ng": str(s.fingers)}
     nmos = device(layout, "nmos", **size)
     pmos = device(layout, "pmos", **size)
-    left, right = -1.0, 2 * AXIS + 1.0
-    inner = COLUMN_PITCH
-
-    # plp switches left of the axis, pln switches mirrored on the right, inp's outermost
-    switches = [(0.0, False, TRACK_OUTER, "ci1"), (inner, False, TRACK_INNER, "ci4"),
-                (2 * AXIS - inner, True, TRACK_INNER, "ci3"), (2 * AXIS, True, TRACK_OUTER, "ci2")]
-    for x, mirror, level, gate in switches:
-        transmission_gate(cell, nmos, pmos, x, mirror, level)
-        middle = x - GATE_MIDDLE if mirror else x + GATE_MIDDLE
-        pin(cell, "Metal2", middle - 0.1, BOTTOM, middle + 0.1, BOTTOM + 0.4, gate)
-        pin(cell, "Metal2", middle - 0.1, TOP - 0.4, middle + 0.1, TOP, gate + "b")
+    left, right, axis = s.left, s.right, s.axis
+    inner = s.column_pitch
+    for x, mirror, level in s.columns():
+        transmission_gate(cell, nmos, pmos, x, mirror, level, s)
 
     # wells and taps
-    rect(cell, "NWell", left, PMOS_Y - 0.31, right, NTAP_Y + 1.24)
-    rect(cell, "pSD", -0.18, PMOS_Y - 0.3, 2 * AXIS + 0.18, PMOS_Y + FINGER + 0.3)
-    place(cell, device(layout, "ptap1", w=f"{right - left:g}u", l="1u"), left, PTAP_Y)
-    place(cell, device(layout, "ntap1", w=f"{right - left:g}u", l="1u"), left, NTAP_Y)
-    pin(cell, "Metal1", left + 0.2, PTAP_Y + 0.1, left + 1.2, PTAP_Y + 0.9, "vss")
-    pin(cell, "Metal1", left + 0.2, NTAP_Y + 0.1, left + 1.2, NTAP_Y + 0.9, "vdd")
+    rect(cell, "NWell", left, s.pmos_y - 0.31, right, s.ntap_y + 1.24)
+    rect(cell, "pSD", -0.18, s.pmos_y - 0.3, 2 * axis + 0.18, s.pmos_y + s.finger + 0.3)
+    place(cell, device(layout, "ptap1", w=f"{right - left:g}u", l="1u"), left, s.ptap_y)
+    place(cell, device(layout, "ntap1", w=f"{right - left:g}u", l="1u"), left, s.ntap_y)
+    pin(cell, "Metal1", left + 0.2, s.ptap_y + 0.1, left + 1.2, s.ptap_y + 0.9, "vss")
+    pin(cell, "Metal1", left + 0.2, s.ntap_y + 0.1, left + 1.2, s.ntap_y + 0.9, "vdd")
 
     # plate tracks, one a side
-    near, far = AXIS - 0.455, AXIS + 0.455
-    track(cell, "Metal2", left, near, TRACK_PLATE)
-    track(cell, "Metal2", far, right, TRACK_PLATE)
-    pin(cell, "Metal2", left, TRACK_PLATE - TRACK_HALF, left + 0.4, TRACK_PLATE + TRACK_HALF, "plp")
-    pin(cell, "Metal2", right - 0.4, TRACK_PLATE - TRACK_HALF, right, TRACK_PLATE + TRACK_HALF, "pln")
+    plate, outer, inner_track = s.track_plate, s.track_outer, s.track_inner
+    near, far = axis - 0.455, axis + 0.455
+    track(cell, "Metal2", left, near, plate)
+    track(cell, "Metal2", far, right, plate)
+    pin(cell, "Metal2", left, plate - TRACK_HALF, left + 0.4, plate + TRACK_HALF, plates[0])
+    pin(cell, "Metal2", right - 0.4, plate - TRACK_HALF, right, plate + TRACK_HALF, plates[1])
 
-    # inputs: inp runs outer-left to inner-right on Metal2, inn crosses it on a Metal3 bridge
-    track(cell, "Metal2", left, AXIS + 0.1, TRACK_OUTER)
-    rect(cell, "Metal2", AXIS - 0.1, TRACK_OUTER - TRACK_HALF, AXIS + 0.1, TRACK_INNER + TRACK_HALF)
-    track(cell, "Metal2", AXIS - 0.1, 2 * AXIS - inner + 0.3, TRACK_INNER)
-    track(cell, "Metal2", far, right, TRACK_OUTER)
-    track(cell, "Metal2", inner - 0.3, near, TRACK_INNER)
-    bridge = AXIS - 0.6, AXIS + 0.6
-    for x, y in ((bridge[1], TRACK_OUTER), (bridge[0], TRACK_INNER)):
+    # inputs
+    track(cell, "Metal2", left, axis + 0.1, outer)
+    rect(cell, "Metal2", axis - 0.1, outer - TRACK_HALF, axis + 0.1, inner_track + TRACK_HALF)
+    track(cell, "Metal2", axis - 0.1, 2 * axis - inner + 0.3, inner_track)
+    track(cell, "Metal2", far, right, outer)
+    track(cell, "Metal2", inner - 0.3, near, inner_track)
+    bridge = axis - 0.6, axis + 0.6
+    for x, y in ((bridge[1], outer), (bridge[0], inner_track)):
         rect(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        rect(cell, "Metal3", x - 0.1, min(y - 0.145, BRIDGE_Y[0]), x + 0.1, max(y + 0.145, BRIDGE_Y[1]))
-    rect(cell, "Metal3", bridge[0] - 0.1, BRIDGE_Y[0], bridge[1] + 0.1, BRIDGE_Y[1])
-    pin(cell, "Metal2", left, TRACK_OUTER - TRACK_HALF, left + 0.4, TRACK_OUTER + TRACK_HALF, "inp")
-    pin(cell, "Metal2", right - 0.4, TRACK_OUTER - TRACK_HALF, right, TRACK_OUTER + TRACK_HALF, "inn")
+        rect(cell, "Metal3", x - 0.1, min(y - 0.145, s.bridge_y[0]), x + 0.1,
+             max(y + 0.145, s.bridge_y[1]))
+    rect(cell, "Metal3", bridge[0] - 0.1, s.bridge_y[0], bridge[1] + 0.1, s.bridge_y[1])
+    pin(cell, "Metal2", left, outer - TRACK_HALF, left + 0.4, outer + TRACK_HALF, inputs[0])
+    pin(cell, "Metal2", right - 0.4, outer - TRACK_HALF, right, outer + TRACK_HALF, inputs[1])
+    return cell
+
+
+def chopper_in(layout):
+    s = CHOPPER_IN
+    cell = switch_quad(layout, "chopper_in", s, ("plp", "pln"), ("inp", "inn"))
+    for (x, mirror, _), gate in zip(s.columns(), ("ci1", "ci4", "ci3", "ci2")):
+        x1, x2 = s.gate_line(x, mirror)
+        pin(cell, "Metal2", x1, s.bottom, x2, s.bottom + 0.4, gate)
+        pin(cell, "Metal2", x1, s.top - 0.4, x2, s.top, gate + "b")
+    return cell
+
+
+def chopper_fb(layout):
+    s = CHOPPER_FB
+    cell = switch_quad(layout, "chopper_fb", s, ("fbp", "fbn"), ("outp", "outn"))
+
+    # Phase B closes the outer columns and phase A the inner ones, so each gate net joins a
+    # mirrored pair on a Metal3 bus below the NMOS row or above the PMOS row.
+    lines = [s.gate_line(x, mirror) for x, mirror, _ in s.columns()]
+    buses = [((0, 3), s.bottom + 0.9, "cfb"), ((1, 2), s.bottom + 1.7, "cfa"),
+             ((0, 3), s.top - 0.9, "cfbb"), ((1, 2), s.top - 1.7, "cfab")]
+    for (first, last), y, name in buses:
+        x1, x2 = sum(lines[first]) / 2, sum(lines[last]) / 2
+        rect(cell, "Metal3", x1 - 0.2, y - 0.15, x2 + 0.2, y + 0.15)
+        for x in (x1, x2):
+            via(cell, "Via2", x, y)
+        end = (s.bottom, s.bottom + 0.4) if y < 0 else (s.top - 0.4, s.top)
+        pin(cell, "Metal2", lines[first][0], end[0], lines[first][1], end[1], name)
     return cell
 
 
@@ -290,10 +347,153 @@ def cap_array(layout):
     return cell
 
 
-BLOCKS = {"chopper_in": chopper_in, "cap_array": cap_array}
+# ---------------------------------------------------------------- cmfb
+
+# Six columns on a pitch equal to the rhigh contact spacing, so each degeneration resistor
+# lands on the sources of its own pair. Sense devices read nm1 nm2 nm4 nm3 between dummies:
+# each pair is one column apart, in opposite directions, and a linear gradient cancels in the
+# common mode that the loop senses. Each tail sits under its sense device.
+CMFB_PITCH = 4.06
+CMFB_COLUMNS = [None, ("o1p", "vdd"), ("vsg_ref", "vcmc"), ("vsg_ref", "vcmc"), ("o1n", "vdd"), None]
+CMFB_RESISTORS = (1, 3)  # left columns of r1 and r2
+CMFB_MARGIN = 2.0
+LONG_PITCH = 0.88  # finger pitch at l = 0.5 um
+SENSE_STRIPS = (0.15, 1.03, 1.91)
+SENSE_GATE_X = (0.34, 1.72)
+
+# rows, in um from the bottom of the substrate tie
+TAIL_Y = 1.8
+TAIL_GATE_Y = TAIL_Y + 2.84
+RESISTOR_Y = 8.4
+JOIN_Y = 9.6
+GATE_TRACKS = {"vsg_ref": 10.5, "o1p": 11.7, "o1n": 11.7}  # Metal3
+SENSE_Y = 12.9
+VDD_TRACK = SENSE_Y + 5.6  # Metal2
+VCMC_TRACK = SENSE_Y + 6.4  # Metal2
+DIODE_Y = VCMC_TRACK + 1.0
+NTAP_TOP_Y = DIODE_Y + 1.8
+
+
+def poly_contact(cell, x, y, via1=True):
+    """Cont on poly at (x, y) with its Metal1 pad, and optionally a Via1 to Metal2."""
+    rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect(cell, "Metal1", x - 0.16, y - 0.18, x + 0.16, y + 0.18)
+    if via1:
+        rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def cmfb_tail(cell, tail, x, dummy):
+    """A long tail turned upright under column x: drain on top, source down to the tie."""
+    cell.insert(db.DCellInstArray(tail.cell_index(), db.DCplxTrans(1, 90, False, x + 0.3, TAIL_Y)))
+    rect(cell, "GatPoly", x + 0.4, TAIL_GATE_Y - 0.22, x + 1.0, TAIL_GATE_Y + 0.22)
+    poly_contact(cell, x + 0.76, TAIL_GATE_Y, via1=not dummy)
+    rect(cell, "Metal1", x - 0.3, 0.5, x + 0.3, TAIL_Y + 0.23)
+    if dummy:
+        rect(cell, "Metal1", x - 0.3, TAIL_Y, x + 0.92, TAIL_Y + 5.68)
+
+
+def cmfb_sense(cell, sense, x, gate, drain):
+    """Sense device centred on column x, gate bar below it, sources joined below the gate tracks."""
+    left = x - SENSE_STRIPS[1]
+    place(cell, sense, left, SENSE_Y)
+    rect(cell, "GatPoly", left + SENSE_GATE_X[0], SENSE_Y - 0.62, left + SENSE_GATE_X[1], SENSE_Y - 0.18)
+    poly_contact(cell, x, SENSE_Y - 0.4, via1=gate is not None)
+    for strip in (SENSE_STRIPS[0], SENSE_STRIPS[2]):
+        rect(cell, "Metal1", left + strip - 0.105, JOIN_Y, left + strip + 0.105, SENSE_Y + 0.2)
+    rect(cell, "Metal1", left + SENSE_STRIPS[0] - 0.105, JOIN_Y, left + SENSE_STRIPS[2] + 0.105,
+         JOIN_Y + 0.26)
+    if gate is None:
+        # dummy: drain, gate and sources all on the column's vss line
+        rect(cell, "Metal1", x - 0.16, JOIN_Y, x + 0.16, SENSE_Y + 0.2)
+        rect(cell, "Metal1", x - 0.13, TAIL_Y + 5.4, x + 0.13, JOIN_Y + 0.26)
+        return
+
+    # Gate down to its Metal3 track, sources down to tail and resistor. A vdd drain goes up
+    # to its Metal2 track, a vcmc drain into the diode's drain bar on Metal1.
+    level = GATE_TRACKS[gate]
+    rect(cell, "Metal2", x - 0.145, level, x + 0.145, SENSE_Y - 0.255)
+    via(cell, "Via2", x, level)
+    if drain == "vdd":
+        rect(cell, "Metal1", x - 0.105, SENSE_Y + 4.8, x + 0.105, VDD_TRACK)
+        via(cell, "Via1", x, VDD_TRACK)
+    else:
+        rect(cell, "Metal1", x - 0.105, SENSE_Y + 4.8, x + 0.105, VCMC_TRACK + 0.13)
+    rect(cell, "Metal1", x - 0.13, TAIL_Y + 5.4, x + 0.13, JOIN_Y + 0.26)
+
+
+def cmfb(layout):
+    cell = layout.create_cell("cmfb")
+    tail = device(layout, "nmos", w="0.6u", l="5u")
+    sense = device(layout, "nmos", w="10u", l="0.5u", ng="2")
+    diode = device(layout, "pmos", w="5u", l="0.5u", ng="10")
+    resistor = device(layout, "rhigh", w="0.5u", l="3.5u")
+    columns = [CMFB_MARGIN + CMFB_PITCH * k for k in range(len(CMFB_COLUMNS))]
+    left, right = 0.0, columns[-1] + CMFB_MARGIN
+
+    for x, nets in zip(columns, CMFB_COLUMNS):
+        cmfb_tail(cell, tail, x, nets is None)
+        cmfb_sense(cell, sense, x, *(nets or (None, None)))
+
+    # tails' gates
+    rect(cell, "Metal2", left, TAIL_GATE_Y - 0.2, columns[-2] + 1.0, TAIL_GATE_Y + 0.2)
+    pin(cell, "Metal2", left, TAIL_GATE_Y - 0.2, left + 0.4, TAIL_GATE_Y + 0.2, "vbn")
+
+    # degeneration, contacts on the source lines of the pair
+    for column in CMFB_RESISTORS:
+        turn = db.DCplxTrans(1, 270, False, columns[column] + 0.28, RESISTOR_Y + 0.5)
+        cell.insert(db.DCellInstArray(resistor.cell_index(), turn))
+
+    # Sense gates. Each track stops at its last gate, so o1p and o1n share a level and
+    # pass vsg_ref 1.2 um away, along o1p's stretch only.
+    spans = {"o1p": (left, columns[1] + 0.145), "vsg_ref": (left, columns[3] + 0.145),
+             "o1n": (columns[4] - 0.145, right)}
+    for name, (x1, x2) in spans.items():
+        level = GATE_TRACKS[name]
+        rect(cell, "Metal3", x1, level - 0.15, x2, level + 0.15)
+        edge = right - 0.4 if name == "o1n" else left
+        pin(cell, "Metal3", edge, level - 0.15, edge + 0.4, level + 0.15, name)
+
+    # sense drains
+    rect(cell, "Metal2", columns[1] - 0.145, VDD_TRACK - 0.15, columns[4] + 0.145, VDD_TRACK + 0.15)
+
+    # Diode: sources up into the n-well tie, drains down over the gate bar, where they
+    # contact it, and onto vcmc. Drains beside a sense drain take no via, which would sit
+    # too close to that drain's line.
+    origin = (columns[2] + columns[3]) / 2 - 4.55
+    place(cell, diode, origin, DIODE_Y)
+    rect(cell, "GatPoly", origin + 0.34, DIODE_Y - 0.62, origin + 8.76, DIODE_Y - 0.18)
+    strips = [origin + 0.15 + LONG_PITCH * k for k in range(11)]
+    for index, x in enumerate(strips):
+        if index % 2:
+            rect(cell, "Metal1", x - 0.105, VCMC_TRACK - 0.13, x + 0.105, DIODE_Y + 0.2)
+            rect(cell, "Cont", x - 0.08, DIODE_Y - 0.48, x + 0.08, DIODE_Y - 0.32)
+            if min(abs(x - columns[2]), abs(x - columns[3])) > 0.6:
+                via(cell, "Via1", x, VCMC_TRACK)
+        else:
+            rect(cell, "Metal1", x - 0.105, DIODE_Y + 0.3, x + 0.105, NTAP_TOP_Y + 0.5)
+    rect(cell, "Metal1", strips[1] - 0.105, VCMC_TRACK - 0.13, strips[-2] + 0.105, VCMC_TRACK + 0.13)
+    rect(cell, "Metal2", strips[1] - 0.145, VCMC_TRACK - 0.15, right, VCMC_TRACK + 0.15)
+    pin(cell, "Metal2", right - 0.4, VCMC_TRACK - 0.15, right, VCMC_TRACK + 0.15, "vcmc")
+
+    # supply ties
+    place(cell, device(layout, "ptap1", w=f"{right - left:g}u", l="1u"), left, 0.0)
+    place(cell, device(layout, "ntap1", w=f"{right - left:g}u", l="1u"), left, NTAP_TOP_Y)
+    rect(cell, "NWell", left, DIODE_Y - 0.5, right, NTAP_TOP_Y + 1.24)
+    for x in (columns[1], columns[4]):
+        rect(cell, "Metal3", x - 0.145, VDD_TRACK - 0.145, x + 0.145, NTAP_TOP_Y + 0.645)
+        via(cell, "Via2", x, VDD_TRACK)
+        via(cell, "Via2", x, NTAP_TOP_Y + 0.5)
+        via(cell, "Via1", x, NTAP_TOP_Y + 0.5)
+        rect(cell, "Metal2", x - 0.145, NTAP_TOP_Y + 0.2, x + 0.145, NTAP_TOP_Y + 0.8)
+    pin(cell, "Metal1", left + 0.2, 0.1, left + 1.2, 0.9, "vss")
+    pin(cell, "Metal1", left + 0.2, NTAP_TOP_Y + 0.1, left + 1.2, NTAP_TOP_Y + 0.9, "vdd")
+    return cell
+
+
+BLOCKS = {"chopper_in": chopper_in, "cap_array": cap_array, "chopper_fb": chopper_fb, "cmfb": cmfb}
 
 # block, x offset (um) and magnification in the picture of the core
-PICTURE = [("cap_array", 0, 1), ("chopper_in", 200, 5)]
+PICTURE = [("cap_array", 0, 1), ("ota", 200, 1), ("chopper_in", 310, 3), ("chopper_fb", 360, 3), ("cmfb", 410, 2)]
 
 
 def picture(path):
@@ -334,4 +534,7 @@ def main(arguments):
 
 
 if __name__ == "__main__":
+    # draw_ota imports this module's helpers, so it is registered here rather than at the top
+    from draw_ota import ota
+    BLOCKS["ota"] = ota
     main(sys.argv[1:])

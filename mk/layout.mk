@@ -1,15 +1,26 @@
 # Drawn blocks: GDS, and the kit's KLayout DRC and LVS with the own rule check
 #
-# The kit's LVS extracts ntap1 and ptap1 as devices and wants M and C cards, so each block is
-# compared against a copy of its schematic with bulks on the tap nets, the taps added with
-# their drawn area and perimeter, and the wire loads and shorted dummies left out.
+# The kit's LVS extracts ntap1 and ptap1 as devices and wants M, C and R cards, so each block
+# is compared against a copy of its schematic with bulks on the tap nets, the taps added with
+# their drawn area and perimeter, and the wire loads and dummy capacitors left out. It keeps
+# shorted dummy transistors, whose bulk is the substrate net, so those are added like the taps.
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
-LAYOUT_BLOCKS := cap_array chopper_in
+LAYOUT_BLOCKS := cap_array chopper_in chopper_fb cmfb ota
 
-# tap rows as drawn, and their drawn area and perimeter
+# tap rows as drawn, with their drawn area and perimeter, and shorted dummies
 LVS_TAPS_chopper_in := Rtapn vdd well ntap1 a=17.12p p=36.24u;Rtapp vss sub ptap1 a=17.12p p=36.24u
+LVS_TAPS_chopper_fb := Rtapn vdd well ntap1 a=13.04p p=28.08u;Rtapp vss sub ptap1 a=13.04p p=28.08u
+# the input pair sits in its own well on tail, and the kit's LVS keeps shorted dummies
+LVS_TAPS_ota := Rtapn vdd well ntap1 a=199p p=402u;Rtapt tail wellt ntap1 a=25.18p p=52.36u;\
+  Rtapp vss sub ptap1 a=199p p=402u;Mdsink vss vss vss sub sg13_lv_nmos w=2.4u l=5u;\
+  Mdpair tail tail tail wellt sg13_lv_pmos w=20u l=0.5u;Mddac ibdac ibdac ibdac well sg13_lv_pmos w=4u l=2u;\
+  Mdbn vbn vbn vbn well sg13_lv_pmos w=4u l=2u;Mdsl sl sl sl well sg13_lv_pmos w=4u l=2u;\
+  Mdsr sr sr sr well sg13_lv_pmos w=4u l=2u
+LVS_TAPS_cmfb := Rtapn vdd well ntap1 a=24.3p p=50.6u;Rtapp vss sub ptap1 a=24.3p p=50.6u;\
+  Mdt1 vss vss vss sub sg13_lv_nmos w=0.6u l=5u;Mdt2 vss vss vss sub sg13_lv_nmos w=0.6u l=5u;\
+  Mdn1 vss vss vss sub sg13_lv_nmos w=10u l=0.5u ng=2;Mdn2 vss vss vss sub sg13_lv_nmos w=10u l=0.5u ng=2
 
 .PHONY: layout layout-check layout-rules
 
@@ -28,9 +39,11 @@ build/lvs/%.cdl: circuits/%.spice mk/layout.mk
 	mkdir -p $(@D)
 	sed -e '/cparasitic/d' -e '/ vss vss cap_cmim/d' \
 	    -e 's/^x\([^ ]*\) \(.*cap_cmim\)/C\1 \2/' \
+	    -e 's/^x\([^ ]*\) \([^ ]* [^ ]*\) [^ ]* rhigh/R\1 \2 sub rhigh/' \
 	    -e 's/^x\([^ ]*\) \([^ ]* [^ ]* [^ ]*\) [^ ]* sg13_lv_nmos/M\1 \2 sub sg13_lv_nmos/' \
+	    -e 's/^x\([^ ]*\) \([^ ]* [^ ]* [^ ]*\) tail sg13_lv_pmos/M\1 \2 wellt sg13_lv_pmos/' \
 	    -e 's/^x\([^ ]*\) \([^ ]* [^ ]* [^ ]*\) [^ ]* sg13_lv_pmos/M\1 \2 well sg13_lv_pmos/' $< \
-	  | awk -v taps='$(LVS_TAPS_$*)' '/^\.ends/ { n = split(taps, tap, ";"); for (i = 1; i <= n; i++) print tap[i] } { print }' > $@
+	  | awk -v taps='$(LVS_TAPS_$*)' '/^\.ends/ { n = split(taps, tap, "; *"); for (i = 1; i <= n; i++) print tap[i] } { print }' > $@
 
 # One thread each, one check at a time. The density rules are left out because they judge a
 # whole chip and fail on any small block.

@@ -71,4 +71,6 @@ cl6 cclk 0 20f
 .meas tran hold_skew_ps param='max(abs(skew_open), abs(skew_close))*1e12'
 .meas tran hd_fall trig v(hd) val={0.9*vdd} fall=2 targ v(hd) val={0.1*vdd} fall=2
 .meas tran hd_fall_ns param='hd_fall*1e9'
+.meas tran hd_rise trig v(hd) val={0.1*vdd} rise=2 targ v(hd) val={0.9*vdd} rise=2
+.meas tran hd_rise_ns param='hd_rise*1e9'
 .end

@@ -1,5 +1,8 @@
 cupchop comparator testbench
 
+* The 1 mV decisions need a tighter tolerance than the whole-IP runs, so this bench sets its own.
+.option reltol=1e-4
+
 vdd vdd 0 {vdd}
 vcm cm 0 0.55
 * -10 mV, +1 mV, -1 mV, +10 mV, three clock cycles each

@@ -1,4 +1,9 @@
 cupchop power_switch block testbench
+
+* The rail's turn-on at 1.32 V and -20 C stops on 'timestep too small' at the whole-IP runs'
+* tolerance, so this bench sets its own.
+.option reltol=1e-4
+
 * The switched domain is a load of kit cells clocked at 8 MHz with a pulsed sink for the rest of
 * the controller. Currents are read in a transient that starts from 0 V with no operating point.
 
