@@ -3,24 +3,36 @@ cupchop datasheet
 
 cupchop amplifies the drop across a package shunt by 20 V/V into the 2 pF sampling capacitor of
 a telemetry ADC. It is a capacitively coupled chopper instrumentation amplifier on IHP SG13G2
-sg13_lv devices, and runs from 1.08 to 1.32 V between -20 and 110 C.
+sg13_lv devices, and runs from 1.08 to 1.32 V between -20 and 110 C. Each time ``en`` rises it
+calibrates its first-stage offset, and it raises ``ready`` once its output has settled.
 
 Design
 ------
 
 The input chopper drives two 10 pF cap_cmim input capacitors, whose other plates are the
 virtual grounds ``vgp`` and ``vgn``. A pair of 0.5 pF feedback capacitors closes the loop from
-the outputs through the feedback chopper, so the gain is the capacitor ratio, 20 by unit count.
-The virtual grounds get their DC level from 1 Mohm rhigh resistors to ``vcmi`` (about 0.3 V).
+G2's internal outputs ``o2p``/``o2n`` through the feedback chopper, so the gain is the capacitor
+ratio, 20 by unit count. The virtual grounds get their DC level from 1 Mohm rhigh resistors to
+``vcmi`` (about 0.3 V).
 
-G1 is a fully differential folded cascode with a PMOS input pair in weak inversion (24 uA tail,
-about 290 uS at tt in the blk_g1 bench, schematic) and a continuous-time CMFB that holds its output common mode at
-``vsg_ref``. The output chopper demodulates G1's current into G2, a PMOS common-source pair
-with Miller capacitors of 8 pF and a resistive CMFB to ``vocm`` = vdd/2.
+G1 is a fully differential folded cascode with a PMOS input pair in weak inversion (24 uA tail)
+and a continuous-time CMFB that holds its output common mode at ``vsg_ref``. The output chopper
+demodulates G1's current into G2, a PMOS common-source pair with Miller capacitors of 8 pF and
+a resistive CMFB to ``vocm`` = vdd/2. Two 40 um transmission gates, the output hold, connect
+``o2p``/``o2n`` to the pins.
 
-For 250 ns after every chopper edge the output chopper is open and G1's outputs are shorted
-(``blank``). The switching transients of the input and feedback choppers settle inside that
-window and never reach G2's integrator, so the gain does not depend on the switch resistances.
+Every chopper edge starts a 250 ns blank. The output chopper opens and G1's outputs are
+shorted, so the switching transients of the input and feedback choppers settle before they can
+reach G2's integrator and the gain does not depend on the switch resistances. The hold opens
+at the start of the blank, about 4 ns before the feedback chopper lets go of ``o2``, and closes
+again 7 to 11 ns after the output chopper has closed. Each feedback capacitor recharges from
+``o2`` (0.25 pC at full scale) while the pins hold their value on the ADC's capacitors.
+
+The controller, its buffers, the switch drivers and the comparator run from ``vdd_sw``, which a
+PMOS header switches on with ``en``. ``en_late`` rises once ``vdd_sw`` is within about 5 % of
+vdd and releases the controller's reset. Every switch gate that must sit high while disabled is
+driven by an always-on NAND of ``en_late``, the G2 gates are pulled to vdd, and ``ready`` and
+``trim[5:0]`` are held at 0.
 
 Calibration
 -----------
@@ -30,9 +42,10 @@ With the inputs held, the virtual grounds reset and the output chopper open, G1 
 own offset onto its small output capacitance, and a StrongARM comparator decides its sign. A
 6-bit binary-weighted current DAC in G1's folding nodes is set by a SAR in the controller, one
 bit every 1 us. In calibration both input capacitor plates are tied to ``inn`` through the input
-chopper's inn-side switches, so no current flows in the shunt's source resistance.
+chopper's inn-side switches, so no current flows in the shunt's source resistance. The pins
+follow ``o2``, which ``out_rst`` shorts at ``vocm``, through the whole calibration.
 
-The wake sequence, in 8 MHz clock cycles from the enable's synchronised release:
+The wake sequence, in 8 MHz clock cycles from the release of the controller's reset:
 
 =============  ======  ==========================================================
 Step           Cycles  State
@@ -42,108 +55,87 @@ Reset settle   8       virtual grounds, G1 outputs and outputs at their levels
 SAR            48      six bits of 8 cycles: reset 2, integrate 4, compare 1, latch 1
 Release        2       virtual-ground reset first, then calibration and output reset
 Settle wait    144     choppers running
-Ready          -       ``ready`` high, 29.5 us after ``en`` (gain bench, schematic)
+Ready          -       ``ready`` high, 29.5 us after ``en``
 =============  ======  ==========================================================
+
+Sampling the output
+-------------------
+
+The pins carry 20 x (inp - inn) around vdd/2. They hold for the blank after every chopper edge
+(every 1 us) and reconnect to ``o2`` about 8 ns after it ends, so the ADC should sample at least
+10 ns after the end of a blank, or anywhere in the second half of a chopper half-period. The
+ripple figures below include every glitch at the hold's edges, the largest of which last under
+1 ns.
 
 Characteristics
 ---------------
 
-All figures are from the schematic, from the sign-off run described in the README's Results
-section: four corners, 4 fixed-seed mismatch samples where the specification asks for them.
+@@CHARACTERISTICS@@
 
-.. list-table::
-   :header-rows: 1
+Residual offset against a hand estimate
+---------------------------------------
 
-   * - Row
-     - Limit
-     - Result
-     - Status
-   * - Full-scale error, tt
-     - ≤ 2 %
-     - 0.68 to 0.73 %
-     - met
-   * - Full-scale error, every corner
-     - ≤ 2 %
-     - worst 1.11 % (ss_hot); no value at ss_cold, vcm 0.3 and 0.6
-     - pending
-   * - Closed-loop gain
-     - 19.6 to 20.4 V/V
-     - 19.71 to 19.87 V/V; 20.96 V/V small-signal at ss_cold, vcm 0.9
-     - pending
-   * - Residual offset
-     - ±20 µV
-     - within ±1.4 µV in 29 of 32 runs; 3 ss_cold samples give no value
-     - pending
-   * - Ripple at the chopping frequency
-     - ≤ 20 mV pp
-     - 75.6 to 141 mV pp (spikes at the chopper edges)
-     - pending
-   * - Settling to 0.1 % with calibration
-     - ≤ 40 µs
-     - 16.4 µs (tt) to 20.4 µs (ss_hot)
-     - pending (ss_cold)
-   * - Input-referred noise, ss_hot
-     - ≤ 40 nV/√Hz
-     - 24.5 nV/√Hz (estimate from .noise)
-     - met
-   * - Power, tt
-     - ≤ 200 µW
-     - 119 µW
-     - met
-   * - Standby current, ff_hot
-     - ≤ 1 µA
-     - 5.39 µA
-     - pending
-   * - Ready after calibration
-     - ≥ 0 µs
-     - 18.1 µs
-     - pending (ss_cold)
-   * - Gain change over the trim codes
-     - ≤ 0.1 %
-     - 0.028 % (tt) to 0.142 % (ss_hot)
-     - pending
-   * - Phase margin, signal loop
-     - ≥ 45°
-     - 83° (ss_cold) to 96°
-     - met
-   * - Phase margin, common-mode loops
-     - ≥ 45°
-     - 90° (ff_hot, calibration state) to 164°
-     - met
-   * - Start-up
-     - ≤ 10 µs
-     - 3.1 to 9.3 µs
-     - pending (ss_cold)
-   * - Ready after settling (own row)
-     - ≥ 0 µs
-     - 9.1 µs (ss_hot) to 13.1 µs
-     - pending (ss_cold)
-   * - Closed-loop bandwidth (reported)
-     -  
-     - 204 to 354 kHz
-     -  
-   * - OTA offset at code 32 (reported, 8 samples)
-     -  
-     - −0.97 to 1.24 mV at tt
-     -  
-   * - OTA offset at the best code (reported)
-     -  
-     - −74 to 48 µV at tt
-     -  
-   * - Model, logic bench, reset test, flow
-     -  
-     - not built yet
-     - pending
+Calibration leaves G1 with up to half a trim step of offset, but the choppers turn that into
+ripple, not offset. What reaches the output as a DC error is any charge that arrives outside
+the blank with the same sign at every edge. We estimate each term for a 3-sigma sample at tt:
+
+* G2's own offset, through the switched capacitance on o1. CH_OUT swaps about 100 fF on o1 at
+  every edge, so G1 must deliver 2 x fchop x C_o1 x Vos2 on average. With Vos2 = 2 mV and gm1
+  of about 290 uS this is 2 x 500 kHz x 100 fF x 2 mV / 290 uS = 0.7 uV at G1's input, or about
+  0.8 uV at the shunt once the capacitive attenuation (Ctot/Cin = 1.1) is counted. At ss_hot,
+  with gm1 near 220 uS, it is about 1 uV.
+* Charge injection of the input chopper. A 20 um transmission gate carries about 16 fC of
+  channel charge a device. Take a fifth of it left after the NMOS and PMOS cancel each other,
+  and 10 % mismatch between the two plates, so 0.3 fC. That step settles with
+  (Ron + 50 ohm) x Cin of at most 35 ns, inside the 250 ns blank, and what is left at its end
+  (e^-7) is far below 0.01 uV.
+* The feedback chopper's and the hold's injection lands on ``o2`` inside the blank and never
+  reaches G1.
+* CH_OUT's own injection into G2's gates: about 0.8 fC a 1 um gate, with a fifth left after
+  cancellation and 10 % mismatch gives 16 aC an edge, or 16 pA at 1 MHz, which G1 cancels with
+  16 pA / 290 uS = 0.06 uV.
+
+The sum is about 1 uV at 3 sigma. The nominal runs read @@OFFSET_NOMINAL@@, and the mismatch runs
+of the offset row @@OFFSET_RANGE@@, in line with the estimate. At this level the transient
+tolerance matters as well: with reltol 1e-3 the offset moved by 0.03 to 0.49 uV against
+reltol 1e-4 at tt and ss_cold.
+
+Drawn blocks
+------------
+
+``chopper_in``, ``chopper_fb``, ``cap_array``, ``ota`` and ``cmfb`` are drawn by
+``layout/draw_core.py`` with IHP's PCells. Each passes the kit's KLayout DRC (zero errors) and
+LVS, and the project's own check of the LU.b and wide-line spacing rules
+(``layout/check_rules.py``). Each has its own sign-off configuration with one row on the block
+alone, and the whole-IP benches simulate their extracted netlists (capacitance only). The trim
+DAC, G2, the comparator, the bias, the virtual-ground bias, the hold, the switch drivers and the
+power switch are not drawn; the power switch's 75 pF of cap_cmim decoupling is meant to sit over
+the logic.
+
+============  ===================  ===========  ============================================
+Block         Size (um)            Area (um2)   Own row, extracted (worst over corners)
+============  ===================  ===========  ============================================
+cap_array     189.6 x 193.0        36 593       Cin/Cfb within 1 % of 20: 0.036 %
+ota           100.0 x 76.3         7 628        capacitance on o1 at most 60 fF: 28.0 fF
+cmfb          24.8 x 23.4          579          common-mode gm 8.7 to 14.5 uS: 10.2 to 12.6 uS
+chopper_in    17.6 x 19.8          348          (Ron + 50 ohm) x 10 pF at most 40 ns: @@CHIN@@
+chopper_fb    13.5 x 13.8          187          Ron x 0.5 pF at most 25 ns: 11.9 ns
+============  ===================  ===========  ============================================
+
+.. image:: plots/core_layout.png
+
+The picture shows the five blocks side by side (cap_array and ota at scale, the choppers at 3x
+and cmfb at 2x); it is drawn by ``make doc/plots/core_layout.png``.
 
 Plots
 -----
 
-.. image:: plots/wake.png
+.. image:: plots/edge.png
 
-.. image:: plots/gain.png
+The output hold around the first chopper edge after ``ready`` at +25 mV, vcm 0.9 V, at tt and
+ss_cold. ``o2`` dips by up to 0.55 V while the feedback capacitors recharge and recovers within
+about 40 ns; the pins hold. The records are the wake bench with ``o2`` saved, from ``signoff
+sim`` runs of this revision's schematic before the hold's closing edge was slowed, drawn by
+``scripts/plot_benches.py --edge``.
 
-The wake plot is the wake bench at tt, vcm 0.3 V, mismatch sample 1: a full-scale wake, 5 us
-asleep, then a zero-input wake, with the SAR's trial codes and the final code 32. The spikes on
-the output at every chopper edge are the open ripple item. The gain plot is the gain bench at
-tt, vcm 0.6 V, without mismatch; the o1 common mode shows the comparator's kickback during
-calibration. Both come from the sign-off run's raw files, drawn by ``scripts/plot_benches.py``.
+@@PLOTS@@

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and
 had only the requirements and the plan. A second set of cases came later from a
-reading of the plan. Each finding below is listed with the case that fails, its
-severity, the fix taken, and the bench or run that covers it. The last column says
-what that run gave in this revision of the design (schematic, typical corner unless
-stated), or that it has not been run yet.
+reading of the plan, and a third from a review of the first landing and of the revised plan
+(R3-1 to R3-12, below the first table). Each finding is listed with the case that fails, its
+severity, the fix taken, and the bench or run that covers it. The first table's last column
+gives what its run gave in the first landing (schematic, typical corner unless stated); the
+second table's gives the runs of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +111,111 @@ stated), or that it has not been run yet.
        project's own row ``ready_settled`` fails it below zero at every corner.
      - ``gain`` bench, row ``ready_settled``
      - Run: margin 9.1 µs (ss_hot) to 13.1 µs (tt); no value at ss_cold, vcm 0.3 and 0.6, where the operating point fails (pending).
+
+Third round
+-----------
+
+The first landing was reviewed by reading its netlists and re-running four of its benches; the
+revised plan was then reviewed once more by one reviewer with no part in it. Results are from
+@@RUNREF@@ unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 14 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run and result
+   * - R3-1
+     - At tt and +25 mV the pins dip about 125 mV for about 80 ns after every chopper edge while
+       each Cfb recharges from the outputs. Ripple 76 to 141 mV pp, and the dips lower every
+       period mean by about 0.6 %.
+     - high
+     - ``out_hold`` between G2's internal outputs and the pins, open over the edge blanks only;
+       the feedback chopper and CMFB2 moved to ``o2``.
+     - ``wake`` ripple at every corner and sample; ``gain`` full-scale error; ``doc/plots/edge.png``
+     - @@R3-1@@
+   * - R3-2
+     - Small-signal gain 20.96 V/V at ss_cold, vcm 0.9 V: the 0.5 um feedback-chopper devices
+       are barely on near VDD/2 at 1.08 V and -20 C.
+     - high
+     - Feedback-chopper devices of 4 um in two fingers.
+     - ``blk_chopper_fb`` (own row ``feedback_chopper_tau``), ``chopper_fb`` configuration, ``gain``
+     - @@R3-2@@
+   * - R3-3
+     - The whole-IP operating point fails at ss_cold, so a corner gives no figure.
+     - high
+     - Whole-IP benches ramp the supply from 0 V over 1 us with no operating point (``uic``).
+     - every row at every corner
+     - @@R3-3@@
+   * - R3-4
+     - Standby 5.39 uA at ff, 1.32 V, 110 C: about 200 kit cells leak 4.3 uA in reset, G2
+       0.85 uA.
+     - high
+     - ``power_switch``: a header to ``vdd_sw`` for the logic, pin buffers, drivers and
+       comparator; G2 gates pulled to vdd; ``ready`` and ``trim`` isolated to 0.
+     - ``standby`` bench with the gate-level controller; ``blk_power_switch`` (own row
+       ``switched_rail_drop``)
+     - @@R3-4@@
+   * - R3-5
+     - Gain change over the trim codes 0.142 % (ss_hot) and 0.128 % (ss_cold) against 0.1 %.
+     - medium
+     - Cause found in the bench: a forced code leaves up to 8 mV of G1 offset, whose transient
+       decays through rhigh (about 11 us), and the first level was read 4 to 12 us after
+       release. Each level is now held 24 us.
+     - ``trim`` bench
+     - @@R3-5@@
+   * - R3-6
+     - A wake took 15 CPU minutes at tt and CI 79 minutes on 8 cores against a 30-minute aim.
+     - medium
+     - Sized-inverter drivers (one delay stage a chain), a one-wake ``wake`` and a ``rewake`` at
+       tt, reltol 1e-3 after a comparison at tt and ss_cold, fewer saved nodes.
+     - README run-time table; CI time
+     - @@R3-6@@
+   * - R3-7
+     - The residual offset has never been set against a hand estimate.
+     - medium
+     - Hand estimate of the G2 term through C_o1 and of the switches' charge injection.
+     - datasheet, "Residual offset against a hand estimate"
+     - Estimate about 1 uV at 3 sigma, dominated by the G2 term; @@R3-7@@
+   * - R3-8
+     - Clamps on the PMOS gate lines would back-power ``vdd_sw`` through the drivers' PMOS.
+     - high
+     - No node driven from ``vdd_sw`` is clamped: each line that sits high while disabled ends
+       in an always-on NAND of ``en_late``; NMOS lines have weak pull-downs on ``en_lateb``.
+     - ``standby`` bench
+     - @@R3-8@@
+   * - R3-9
+     - Logic that powers up with ``en`` high is never reset, and a step counter that starts
+       between 89 and 233 raises ``ready`` with a random trim.
+     - high
+     - ``en_late`` rises only once ``vdd_sw`` is within about 5 % of vdd and is the
+       controller's reset.
+     - ``powerup`` bench (gate-level controller started in harmful states); ``blk_power_switch``
+     - Not covered yet. The power-up bench stops on 'timestep too small' while ``vdd_sw`` ramps
+       (``doc/failures.rst``) and is pending. The power-switch bench shows ``en_late`` rising
+       with ``vdd_sw`` at 96 to 99 % of vdd at every corner (``signoff sim``, schematic).
+   * - R3-10
+     - A hold that followed ``blank`` through calibration would leave the pins floating until
+       about 11.5 us after ``en``, so ``startup_us`` fails.
+     - high
+     - The hold opens only when ``blank`` is high and ``cal`` low; through calibration the pins
+       follow ``o2``, shorted at ``vocm``.
+     - ``gain`` ``startup_us``; ``rewake``
+     - @@R3-10@@
+   * - R3-11
+     - Ripple over every period after ready includes the +25 to 0 mV step, about 465 mV pp.
+     - medium
+     - Ripple over the +25 mV periods after ready and the 8 settled offset periods.
+     - ``tests/test_measure.py`` known-step test (``test_wake_ripple_leaves_out_the_step``)
+     - Passes: the step's periods read over 250 mV pp, the figure the planted ripple.
+   * - R3-12
+     - Removing the driver cells alone caps the speed-up near 2.5 times.
+     - medium
+     - Run time budgeted in CPU seconds a simulated us, gain levels of 18 us aligned to the
+       chopper, CI time recorded.
+     - README run-time table; CI time
+     - @@R3-12@@

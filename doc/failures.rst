@@ -144,3 +144,41 @@ ff_hot in the power-switch bench. With reltol 1e-3, though, that bench stopped w
 small' at 1.32 V and -20 C (the ss and ff crossings of ``make crossings``) while the rail came up
 into the MOS capacitors, and passed with cap_cmim or with reltol 1e-4. The decoupling is cap_cmim
 again. It lies above Metal5, so the drawn block can place it over the logic.
+
+Gain-bench levels cut short
+---------------------------
+
+With the hold in place, ss_hot at vcm 0.3 V read a small-signal gain of 19.28 V/V. The levels
+changed 40 ns before a rising chopper edge, so each level lost its last period, and the four
+periods that were read started only 4 us after the step, while the loop settles with a time
+constant of about 1.2 us at ss_hot. The levels now change just after a chopper edge and last
+18 us, so the four periods start 10 us after the step.
+
+Offset reading at reltol 1e-3
+-----------------------------
+
+The wake bench reads the offset once the output has settled. A check that the two halves of
+the eight offset periods agree within 1 uV failed at ff_hot, vcm 0.3 V, first with 8 us of
+settling (1.6 uV) and again with 16 us (1.09 uV). The period means there step by about 2 uV
+between two consecutive periods, long after the exponential part has gone, which is the
+resolution of the transient at reltol 1e-3 on nodes near 0.6 V, not a settling tail. The
+wake now settles for 16 us, and the check uses 2 uV, a tenth of the offset row.
+
+Power-up bench with the gate-level controller
+---------------------------------------------
+
+The power-up bench (gate-level controller, flip-flops forced into harmful states while
+``vdd_sw`` comes up) stops on 'timestep too small' 28 to 37 ns after ``en`` rises, while
+``vdd_sw`` crosses about 0.5 V, or at the first gated clock edges. Gear and trap, reltol 1e-3
+and 1e-4, KLU, vntol, itl4, rshunt, pad capacitance and a sharper clock did not help, and the
+cause is not found. A d_cosim wake with the same ramp and a gate-level run without the core both
+pass. The bench is kept, with no row on it, and stays in ``signoff/pending``.
+
+Comparator and power-switch benches at the crossings
+-----------------------------------------------------
+
+After the whole-IP tolerance went to reltol 1e-3, the comparator bench missed its +1 mV decision
+at cm 0.95 V at the ss, 1.32 V, -20 C and ss, 110 C (bcs) crossings, and the power-switch bench
+stopped on 'timestep too small' at 1.32 V and -20 C. Both pass at reltol 1e-4, which the two
+block benches now set for themselves. In the whole IP the comparator sees tens of mV at each
+decision, so the looser tolerance does not reach the calibration.
