@@ -73,7 +73,7 @@ xcaloff vdd_sw vss cal cal_d cal_offb drv_nor2
 xcalb vdd_sw vss cal calb drv_inv
 xblankb vdd_sw vss blank blankb drv_inv
 
-* input chopper, 10 um switches
+* input chopper, 20 um switches
 xg1 vdd_sw vss pha cal_offb n1 drv_nand2
 xg2 vdd_sw vss pha cal_on n2 drv_nor2
 xg3 vdd_sw vss phb cal_offb n3 drv_nand2
@@ -99,7 +99,8 @@ xdob vdd vss vdd_sw en_late en_lateb nob cob cobb drv_pair
 * blank without cal is an edge blank. The hold recloses two delays after the blank ends, once
 * o2 has recovered from the output chopper's closing. hd and hdb come from matched always-on
 * last stages with a weak cross-coupled pair between them, because the hold's own injection
-* cancels only while its NMOS and PMOS switch within about 20 ps of each other.
+* cancels only while its NMOS and PMOS switch within about 20 ps of each other. The closing
+* stages are weak, so the hold closes over 1 to 2 ns and its glitch on the pins stays small.
 xdlb1 vdd_sw vss blank blank_d1 drv_delay
 xdlb2 vdd_sw vss blank_d1 blank_d2 drv_delay
 xgbx vdd_sw vss blank blank_d2 nblank_ext drv_nor2

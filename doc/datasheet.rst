@@ -107,7 +107,10 @@ Drawn blocks
 ``layout/draw_core.py`` with IHP's PCells. Each passes the kit's KLayout DRC (zero errors) and
 LVS, and the project's own check of the LU.b and wide-line spacing rules
 (``layout/check_rules.py``). Each has its own sign-off configuration with one row on the block
-alone, and the whole-IP benches simulate their extracted netlists (capacitance only). The trim
+alone, simulated from its extraction (capacitance only). The whole-IP benches simulate the
+extractions of ``cap_array``, ``chopper_in`` and ``chopper_fb`` and the schematics of ``ota`` and
+``cmfb``, because Magic extracts every finger as a device and the ota's 29 devices become 160,
+which made CI too long (``signoff/pending``). The trim
 DAC, G2, the comparator, the bias, the virtual-ground bias, the hold, the switch drivers and the
 power switch are not drawn; the power switch's 75 pF of cap_cmim decoupling is meant to sit over
 the logic.

@@ -182,3 +182,25 @@ at cm 0.95 V at the ss, 1.32 V, -20 C and ss, 110 C (bcs) crossings, and the pow
 stopped on 'timestep too small' at 1.32 V and -20 C. Both pass at reltol 1e-4, which the two
 block benches now set for themselves. In the whole IP the comparator sees tens of mV at each
 decision, so the looser tolerance does not reach the calibration.
+
+Run time of the extracted core
+------------------------------
+
+With ``ota``, ``cmfb`` and ``chopper_fb`` added to the drawn leaves of the whole-IP
+configuration, the first wakes of a CI run took about 19 minutes each with eight runs in
+parallel, which put the whole run past two hours. Magic extracts every finger as its own
+device, so the ota's 29 devices became 160 and the core's transistor count nearly doubled.
+The whole IP now keeps the schematics of ``ota`` and ``cmfb``; both blocks keep their own
+configurations with DRC, LVS and an extracted row, and the item stays in ``signoff/pending``.
+
+Glitches at the hold's edges
+----------------------------
+
+With the hold in place the wake still read 12.8 mV pp of ripple at tt, vcm 0.9 V, and 15.6 mV
+at ff_hot, vcm 0.3 V, against about 2 to 3 mV between the edges. The rest were glitches under
+1 ns on the pins. The first came from closing the hold together with the output chopper, whose
+closing kicks ``o2``; the hold now recloses two delays (7 to 11 ns) later. The second comes from
+the hold's own closing edge, which put ``o2`` and the pins through a fast charge exchange; its
+closing stages are now weak, so it closes over 1 to 2 ns. The wake then read 9.1 mV pp (tt,
+vcm 0.9 V) and 11.5 mV pp (ff_hot, vcm 0.3 V) (``signoff sim``, schematic). Against the 7 mV of
+the ripple budget these glitches are still the largest part.
