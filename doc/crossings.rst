@@ -18,32 +18,32 @@ ff_cold_wcs  ff       1.32     -20              wcs
 g1
 --
 
-=================  ========================  ========================  ========================  ========================
-Figure             ss_cold_hv                ff_hot_lv                 ss_hot_bcs                ff_cold_wcs
-=================  ========================  ========================  ========================  ========================
-status             pass                      pass                      pass                      pass
-o1_cm_mv           984.92                    524.54                    531.43                    981.29
-vsg_ref_mv         970                       530                       530                       970
-idd_ota_ua         39.997                    41.008                    40.3                      40.689
-idd_cmfb_ua        6.2212                    6.0532                    5.8268                    6.4401
-gm_us              341.53                    218.71                    225                       337.98
-gain_db            67.641                    56.572                    58.164                    66.888
-ugf_light          3.8672e+08                2.6474e+08                2.5952e+08                3.9455e+08
-ugf_light_mhz      386.72                    264.74                    259.52                    394.55
-ugf_heavy          7.7169e+07                5.152e+07                 5.1815e+07                7.7502e+07
-ugf_mhz            77.169                    51.52                     51.816                    77.502
-fcross             3.1801e+06 .. 3.3026e+07  3.0532e+06 .. 3.0637e+07  2.8175e+06 .. 2.8338e+07  3.3851e+06 .. 3.5065e+07
-phcross            -104.11 .. -91.344        -98.507 .. -90.238        -98.219 .. -89.242        -103.48 .. -91.344
-pm_cmfb_deg        88.656                    89.762                    90.758                    88.656
-fc_cmfb_mhz        3.1801                    3.0532                    2.8175                    3.3851
-pm_cmfb_light_deg  75.889                    81.493                    81.781                    76.522
-fc_cmfb_light_mhz  33.026                    30.637                    28.338                    35.065
-dac_step_uv        105.08                    203.67                    174.51                    111.87
-dac_step_low_uv    103.22                    197                       164.44                    110.49
-dac_range_up_mv    3.3621                    6.5152                    5.5733                    3.5811
-dac_range_down_mv  -3.2589                   -6.3182                   -5.4089                   -3.4706
-vos_code32_uv      -51.609                   -98.499                   -82.222                   -55.243
-=================  ========================  ========================  ========================  ========================
+=================  =======================  ========================  ========================  ========================
+Figure             ss_cold_hv               ff_hot_lv                 ss_hot_bcs                ff_cold_wcs
+=================  =======================  ========================  ========================  ========================
+status             pass                     pass                      pass                      pass
+o1_cm_mv           984.92                   524.54                    531.43                    981.29
+vsg_ref_mv         970                      530                       530                       970
+idd_ota_ua         39.997                   41.008                    40.3                      40.689
+idd_cmfb_ua        6.2212                   6.0532                    5.8268                    6.4401
+gm_us              341.53                   218.71                    225                       337.98
+gain_db            67.641                   56.572                    58.164                    66.888
+ugf_light          4.3902e+08               2.9222e+08                2.8647e+08                4.4877e+08
+ugf_light_mhz      439.02                   292.22                    286.47                    448.77
+ugf_heavy          7.864e+07                5.2276e+07                5.2602e+07                7.8932e+07
+ugf_mhz            78.64                    52.276                    52.602                    78.932
+fcross             3.214e+06 .. 3.7528e+07  3.0779e+06 .. 3.3904e+07  2.8419e+06 .. 3.1369e+07  3.4189e+06 .. 3.9789e+07
+phcross            -104.08 .. -91.157       -98.313 .. -90.073        -98.062 .. -89.066        -103.48 .. -91.163
+pm_cmfb_deg        88.843                   89.927                    90.934                    88.837
+fc_cmfb_mhz        3.214                    3.0779                    2.8419                    3.4189
+pm_cmfb_light_deg  75.921                   81.687                    81.938                    76.515
+fc_cmfb_light_mhz  37.528                   33.904                    31.369                    39.789
+dac_step_uv        105.08                   203.67                    174.51                    111.87
+dac_step_low_uv    103.22                   197                       164.44                    110.49
+dac_range_up_mv    3.3621                   6.5152                    5.5733                    3.5811
+dac_range_down_mv  -3.2589                  -6.3182                   -5.4089                   -3.4706
+vos_code32_uv      -51.609                  -98.499                   -82.222                   -55.243
+=================  =======================  ========================  ========================  ========================
 
 stage2
 ------
@@ -100,37 +100,34 @@ startup_us  2.6548              2.4533              2.985               2.2243
 comparator
 ----------
 
-=================  =========================  ========================  ========================  ========================
-Figure             ss_cold_hv                 ff_hot_lv                 ss_hot_bcs                ff_cold_wcs
-=================  =========================  ========================  ========================  ========================
-status             FAILED                     pass                      FAILED                    pass
-d1                 3.4947e-09 .. 3.4947e-09   1.1181e-05                3.1298e-07 .. 1.08        9.4395e-08 .. 1.32
-d2                 3.4947e-09                 1.1181e-05                3.1298e-07 .. 1.08        9.4395e-08
-d3                 3.4947e-09 .. 1.32         1.08                      1.08                      9.4395e-08 .. 1.32
-d4                 3.4947e-09 .. 1.32         1.08                      1.08                      1.32
-d5                 3.4947e-09 .. 1.32         1.1181e-05                3.1298e-07                9.4395e-08
-d6                 3.4947e-09 .. 1.32         1.1181e-05                3.1298e-07                9.4395e-08
-d7                 1.32                       1.08                      3.1298e-07 .. 1.08        9.4395e-08 .. 1.32
-d8                 1.32                       1.08                      3.1298e-07 .. 1.08        1.32
-tc_up              8.5141e-07 .. 1.6012e-06   8.5127e-07 .. 8.5132e-07  8.5158e-07                8.5117e-07 .. 8.5123e-07
-tc_dn              1.6013e-06                 1.6012e-06 .. 1.6012e-06  1.6013e-06 .. 1.6014e-06  1.6011e-06 .. 1.6012e-06
-kmax               0.59435 .. 1.0521          0.61604 .. 1.0767         0.59951 .. 1.0552         0.61117 .. 1.0751
-kmin               0.50779 .. 0.85735         0.48824 .. 0.83641        0.50228 .. 0.85439        0.49341 .. 0.83928
-kdmax              0.00065282 .. 0.0039065    0.00048623 .. 0.00055726  0.00047456 .. 0.00055609  0.00044039 .. 0.0007359
-kdmin              -0.0087823 .. -0.00038577  -0.0073468 .. -0.003448   -0.0055389 .. -0.0023391  -0.0099611 .. -0.0044979
-err_count_cm55     0                          0                         0                         1
-tres_ns_cm55       0.9108                     0.8194                    1.0836                    0.7277
-kick_mv_cm55       86.561                     127.8                     97.231                    117.75
-kick_diff_mv_cm55  8.7823                     7.3468                    5.5389                    9.9611
-err_count_cm95     4                          0                         4                         2
-kick_mv_cm95       194.76                     240.28                    200.8                     235.83
-kick_diff_mv_cm95  3.9065                     3.448                     2.3391                    4.4979
-err_count          4                          0                         4                         3
-tres_ns_cm95       none                       0.7651                    none                      0.6719
-=================  =========================  ========================  ========================  ========================
-
-Failed at ss_cold_hv: Error: RHS "(max(tc_up - 850.5n, tc_dn - 1600.5n)) * 1e9" invalid.
-Failed at ss_hot_bcs: Error: RHS "(max(tc_up - 850.5n, tc_dn - 1600.5n)) * 1e9" invalid.
+=================  ========================  ========================  ========================  ========================
+Figure             ss_cold_hv                ff_hot_lv                 ss_hot_bcs                ff_cold_wcs
+=================  ========================  ========================  ========================  ========================
+status             pass                      pass                      pass                      pass
+d1                 3.4947e-09 .. 3.4947e-09  1.1181e-05                3.1298e-07                9.4395e-08
+d2                 3.4947e-09                1.1181e-05                3.1298e-07                9.4395e-08
+d3                 1.32                      1.08                      1.08                      1.32
+d4                 1.32                      1.08                      1.08                      1.32
+d5                 3.4947e-09                1.1181e-05                3.1298e-07                9.4395e-08
+d6                 3.4947e-09                1.1181e-05                3.1298e-07                9.4395e-08
+d7                 1.32                      1.08                      1.08                      1.32
+d8                 1.32                      1.08                      1.08                      1.32
+tc_up              8.5116e-07 .. 8.5144e-07  8.5114e-07 .. 8.5115e-07  8.5162e-07 .. 8.5168e-07  8.5092e-07 .. 8.5101e-07
+tc_dn              1.6011e-06 .. 1.6014e-06  1.6011e-06 .. 1.6011e-06  1.6015e-06 .. 1.6015e-06  1.6009e-06 .. 1.601e-06
+kmax               0.59442 .. 1.0523         0.61614 .. 1.0767         0.59954 .. 1.0548         0.61094 .. 1.0747
+kmin               0.50779 .. 0.85717        0.48776 .. 0.8357         0.50233 .. 0.8542         0.49294 .. 0.83813
+kdmax              0.00019413 .. 0.00088338  0.00019542 .. 0.00024977  0.00018486 .. 0.00025083  0.00017553 .. 0.000487
+kdmin              -0.0089453 .. -0.0041281  -0.007668 .. -0.0041983   -0.0063302 .. -0.0028953  -0.010716 .. -0.0052985
+err_count_cm55     0                         0                         0                         0
+tres_ns_cm55       0.9377                    0.6523                    1.1804                    0.5074
+kick_mv_cm55       86.629                    128.38                    97.206                    118.01
+kick_diff_mv_cm55  8.9452                    7.668                     6.3302                    10.716
+err_count_cm95     0                         0                         0                         0
+tres_ns_cm95       0.6573                    0.6436                    1.1202                    0.4196
+kick_mv_cm95       195.16                    241                       200.56                    236.56
+kick_diff_mv_cm95  4.1281                    4.1983                    2.8953                    5.2985
+err_count          0                         0                         0                         0
+=================  ========================  ========================  ========================  ========================
 
 clock_driver
 ------------
@@ -139,29 +136,31 @@ clock_driver
 Figure           ss_cold_hv  ff_hot_lv    ss_hot_bcs  ff_cold_wcs
 ===============  ==========  ===========  ==========  ===========
 status           pass        pass         pass        pass
-dab              2.4164e-09  3.5311e-09   4.5282e-09  1.9366e-09
-dba              2.7726e-09  4.2387e-09   5.0913e-09  2.5487e-09
-dead_ns          2.4164      3.5311       4.5282      1.9366
-dead_max_ns      2.7726      4.2387       5.0912      2.5487
-hfirst           2.9849e-09  4.281e-09    5.7128e-09  2.3316e-09
-hold_first_ns    2.9849      4.281        5.7128      2.3316
-hlast            5.8994e-09  8.7517e-09   1.0707e-08  5.3122e-09
-hold_after_ns    5.8994      8.7517       10.707      5.3122
-hab              5.4013e-09  7.812e-09    1.0241e-08  4.2682e-09
-hba              5.8253e-09  8.6311e-09   1.0637e-08  5.2392e-09
-hold_lead_ns     5.4013      7.812        10.241      4.2682
+dab              2.4035e-09  3.5278e-09   4.5303e-09  1.9243e-09
+dba              2.8034e-09  4.2385e-09   5.0973e-09  2.5612e-09
+dead_ns          2.4035      3.5278       4.5303      1.9243
+dead_max_ns      2.8034      4.2385       5.0973      2.5612
+hfirst           3.0421e-09  4.3427e-09   5.7907e-09  2.3752e-09
+hold_first_ns    3.0421      4.3427       5.7907      2.3752
+hlast            6.7601e-09  9.6561e-09   1.2058e-08  5.9528e-09
+hold_after_ns    6.7601      9.6561       12.058      5.9528
+hab              5.4456e-09  7.8706e-09   1.0321e-08  4.2994e-09
+hba              5.8796e-09  8.6859e-09   1.0715e-08  5.2783e-09
+hold_lead_ns     5.4456      7.8706       10.321      4.2994
 hcal             1.32        1.08         1.08        1.32
-hold_closed_cal  1           0.99999      1           1
+hold_closed_cal  1           0.99998      1           1
 ci4off           3.0102e-07  3.0099e-07   3.0128e-07  3.0085e-07
 ci1on            3.0357e-07  3.0487e-07   3.0593e-07  3.0319e-07
-cal_bbm_ns       2.55        3.8807       4.6501      2.3385
-ci_rise          1.5326e-10  1.7696e-10   2.3687e-10  1.178e-10
-ci_rise_ns       0.15326     0.17696      0.23687     0.1178
-skew_open        1.9701e-12  -5.0871e-12  1.2109e-11  -2.1237e-14
-skew_close       1.4475e-11  3.3975e-11   2.991e-11   1.7737e-11
-hold_skew_ps     14.475      33.975       29.91       17.737
-hd_fall          1.9453e-10  2.3799e-10   3.2101e-10  1.5379e-10
-hd_fall_ns       0.19453     0.23799      0.32101     0.15379
+cal_bbm_ns       2.5491      3.8816       4.6508      2.3398
+ci_rise          1.533e-10   1.7519e-10   2.3692e-10  1.145e-10
+ci_rise_ns       0.1533      0.17519      0.23692     0.1145
+skew_open        -2.364e-12  -9.6071e-12  4.7221e-12  -2.951e-12
+skew_close       3.252e-11   1.5235e-10   1.345e-10   5.9129e-11
+hold_skew_ps     32.52       152.35       134.5       59.129
+hd_fall          1.7022e-10  2.1109e-10   2.7997e-10  1.3504e-10
+hd_fall_ns       0.17022     0.21109      0.27997     0.13504
+hd_rise          1.2782e-09  1.4376e-09   2.0497e-09  9.8142e-10
+hd_rise_ns       1.2782      1.4376       2.0497      0.98142
 ===============  ==========  ===========  ==========  ===========
 
 chopper_fb
@@ -223,48 +222,46 @@ power_switch
 ======================  ==========  ==========  ==========  ===========
 Figure                  ss_cold_hv  ff_hot_lv   ss_hot_bcs  ff_cold_wcs
 ======================  ==========  ==========  ==========  ===========
-status                  FAILED      pass        pass        pass
-idd_off                 6.2094e-10  1.141e-07   1.23e-08    2.9807e-09
+status                  pass        pass        pass        pass
+idd_off                 6.21e-10    1.141e-07   1.23e-08    2.9806e-09
 ihdr_off                2.251e-12   6.4692e-08  5.7976e-09  9.3867e-11
 t_en_rise               3.001e-06   3.001e-06   3.001e-06   3.001e-06
-t_late_rise             3.0688e-06  3.0814e-06  3.1035e-06  3.0583e-06
+t_late_rise             3.0688e-06  3.0814e-06  3.1036e-06  3.0583e-06
 t_en_fall               5.001e-06   5.001e-06   5.001e-06   5.001e-06
-t_late_fall             5.0017e-06  5.0016e-06  5.002e-06   5.0015e-06
-vsw_at_late             1.3095      1.0312      1.0363      1.3069
-vsw_at_fall             1.3201      1.08        1.0802      1.3201
+t_late_fall             5.0018e-06  5.0017e-06  5.0021e-06  5.0015e-06
+vsw_at_late             1.3095      1.0313      1.0363      1.307
+vsw_at_fall             1.3202      1.0801      1.0802      1.3201
 t_en_rewake             5.501e-06   5.501e-06   5.501e-06   5.501e-06
+t_late_rewake           5.5375e-06  5.52e-06    5.5282e-06  5.5344e-06
 vdd_on                  1.32        1.08        1.08        1.32
-vsw_min                 1.3025      1.0583      1.0608      1.3005
+vsw_min                 1.3026      1.0586      1.0607      1.301
 vsw_avg                 1.3192      1.0787      1.0787      1.3192
-iload                   1.5605e-05  1.6701e-05  1.3974e-05  1.6935e-05
-inrush                  0.0037381   0.001782    0.0014522   0.0042931
-pins_off1               1.8991e-06  7.5769e-06  3.1226e-06  1.881e-06
-pins_off2               1.0034e-06  5.4808e-06  2.2417e-06  1.0229e-06
-late_off                0.019218    0.010242    0.013164    0.01397
-t_r10                   3.3862e-06  3.3861e-06  3.3865e-06  3.386e-06
-t_r90                   3.3869e-06  3.3868e-06  3.3876e-06  3.3864e-06
-t_f90                   3.5112e-06  3.5111e-06  3.5115e-06  3.5109e-06
+iload                   1.5541e-05  1.6435e-05  1.3983e-05  1.6645e-05
+inrush                  0.0037383   0.0017821   0.0014522   0.0042936
+pins_off1               1.8991e-06  7.5769e-06  3.1226e-06  1.8811e-06
+pins_off2               1.2896e-06  5.699e-06   2.4084e-06  1.4184e-06
+late_off                0.019213    0.010242    0.013165    0.013966
+t_r10                   3.3862e-06  3.3862e-06  3.3865e-06  3.386e-06
+t_r90                   3.3869e-06  3.3869e-06  3.3876e-06  3.3865e-06
+t_f90                   3.5112e-06  3.5112e-06  3.5115e-06  3.511e-06
 t_f10                   3.5115e-06  3.5115e-06  3.5121e-06  3.5112e-06
-drop_mv                 17.548      21.733      19.158      19.509
-drop_avg_mv             0.816       1.288       1.273       0.843
-idd_off_ua              0.00062094  0.1141      0.0123      0.0029807
+drop_mv                 17.353      21.444      19.296      19.038
+drop_avg_mv             0.807       1.259       1.269       0.82
+idd_off_ua              0.000621    0.1141      0.0123      0.0029806
 ihdr_off_ua             2.251e-06   0.064692    0.0057976   9.3867e-05
-iaon_off_ua             0.00061869  0.049411    0.006502    0.0028869
-en_late_delay_ns        67.774      80.406      102.5       57.254
-vdd_sw_at_en_late       0.99201     0.95485     0.95953     0.99008
-en_late_fall_ns         0.704       0.613       0.989       0.514
-vdd_sw_at_en_late_fall  1.0001      0.99999     1.0002      1.0001
-en_late_off_mv          19.218      10.242      13.165      13.97
-pins_low_mv             0.0018991   0.0075769   0.0031226   0.001881
-pin_rise_ns             0.698       0.676       1.096       0.466
-pin_fall_ns             0.346       0.398       0.592       0.247
-idd_on_ua               15.605      16.701      13.974      16.936
-inrush_ma               3.7381      1.782       1.4522      4.2931
-t_late_rewake           none        5.52e-06    5.5282e-06  5.5344e-06
-en_late_rewake_ns       none        18.939      27.14       33.366
+iaon_off_ua             0.00061875  0.049411    0.0065023   0.0028867
+en_late_delay_ns        67.788      80.423      102.53      57.263
+vdd_sw_at_en_late       0.99206     0.95493     0.9595      0.99014
+en_late_fall_ns         0.766       0.68        1.051       0.522
+vdd_sw_at_en_late_fall  1.0001      1.0001      1.0002      1.0001
+en_late_rewake_ns       36.434      18.928      27.139      33.381
+en_late_off_mv          19.213      10.242      13.165      13.966
+pins_low_mv             0.0018991   0.0075769   0.0031226   0.0018811
+pin_rise_ns             0.684       0.661       1.076       0.45
+pin_fall_ns             0.335       0.384       0.564       0.239
+idd_on_ua               15.541      16.435      13.983      16.645
+inrush_ma               3.7383      1.7821      1.4522      4.2936
 ======================  ==========  ==========  ==========  ===========
-
-Failed at ss_cold_hv: doAnalyses: TRAN:  Timestep too small; time = 5.53728e-06, timestep = 6.25e-22: trouble with node "en".
 
 cosim
 -----
@@ -294,14 +291,14 @@ c3                  5.7018e-09   1.1217e-05  3.166e-07   1.1555e-07
 c4                  1.32         1.08        1.08        1.32
 c5                  5.7018e-09   1.1217e-05  3.166e-07   1.1555e-07
 sar_code            21           21          21          21
-code_error          -1.7256e-08  0.00034713  9.0834e-06  2.2098e-06
-dead_ab             2.4046e-09   3.5207e-09  4.4901e-09  1.932e-09
-dead_ba             2.7829e-09   4.2136e-09  5.0872e-09  2.539e-09
-dead_ns             2.4046       3.5207      4.4901      1.932
+code_error          -1.7255e-08  0.00034713  9.0834e-06  2.2098e-06
+dead_ab             2.4041e-09   3.5265e-09  4.4914e-09  1.9302e-09
+dead_ba             2.7826e-09   4.2199e-09  5.0916e-09  2.5384e-09
+dead_ns             2.404        3.5265      4.4914      1.9302
 chop_period         2e-06        2e-06       2e-06       2e-06
 chop_khz            500          500         500         500
-ci_rise             1.3887e-10   1.4364e-10  2.1684e-10  9.9403e-11
-ci_rise_ns          0.13887      0.14364     0.21685     0.099403
+ci_rise             1.3888e-10   1.4356e-10  2.1615e-10  9.9365e-11
+ci_rise_ns          0.13888      0.14356     0.21615     0.099365
 blank_first         2.4999e-07   2.4997e-07  2.4998e-07  2.4999e-07
 blank_ns            249.99       249.97      249.98      249.99
 ==================  ===========  ==========  ==========  ===========
@@ -321,6 +318,17 @@ ratio_error_pct  2.2205e-14  5.5511e-14  5.5511e-14  2.2205e-14
 mismatch_pct     0           0           0           0
 ===============  ==========  ==========  ==========  ===========
 
+chopper_fb_ron
+--------------
+
+=======  ==========  =========  ==========  ===========
+Figure   ss_cold_hv  ff_hot_lv  ss_hot_bcs  ff_cold_wcs
+=======  ==========  =========  ==========  ===========
+status   pass        pass       pass        pass
+ron_ohm  2512.4      1214.2     4369.8      840.67
+tau_ns   1.2562      0.6071     2.1849      0.42033
+=======  ==========  =========  ==========  ===========
+
 chopper_in_ron
 --------------
 
@@ -332,3 +340,29 @@ ron_ohm         440.33      230.57      759.78      160.75
 ron_spread_pct  4.4409e-14  1.0014e-11  8.2823e-12  1.3922e-11
 tau_ns          4.9033      2.8057      8.0978      2.1075
 ==============  ==========  ==========  ==========  ===========
+
+cmfb_gm
+-------
+
+=========  ==========  =========  ==========  ===========
+Figure     ss_cold_hv  ff_hot_lv  ss_hot_bcs  ff_cold_wcs
+=========  ==========  =========  ==========  ===========
+status     pass        pass       pass        pass
+vcmc_mv    840.97      788.64     682.95      943.48
+source_ua  0.9525      1.0059     0.92464     1.0266
+gm_cm_us   13.015      11.414     10.969      13.41
+=========  ==========  =========  ==========  ===========
+
+ota_o1_cap
+----------
+
+============  ==========  ==========  ==========  ===========
+Figure        ss_cold_hv  ff_hot_lv   ss_hot_bcs  ff_cold_wcs
+============  ==========  ==========  ==========  ===========
+status        pass        pass        pass        pass
+o1_offset_mv  0.00051609  0.00098499  0.00082221  0.00055243
+o1_cm_mv      984.92      524.54      531.43      981.29
+c_o1p_ff      14.667      17.886      19.362      14.277
+c_o1n_ff      14.705      17.977      19.433      14.312
+c_o1_ff       14.705      17.977      19.433      14.312
+============  ==========  ==========  ==========  ===========

@@ -70,7 +70,37 @@ ripple figures below include every glitch at the hold's edges, the largest of wh
 Characteristics
 ---------------
 
-@@CHARACTERISTICS@@
+Figures are from one clean-clone CI run (``bash .ci/run``, commit e76c668, whose circuits and
+benches are those of this revision): the whole IP as transistors, with ``cap_array``,
+``chopper_in`` and ``chopper_fb`` extracted and the other blocks as schematics, at four
+corners, with 4 fixed-seed mismatch samples where the specification asks for them.
+
+==========================================  =================  ==================================  ===========
+Row                                         Limit              Result                              Status
+==========================================  =================  ==================================  ===========
+Closed-loop gain, ±25 and ±2.5 mV           19.6 to 20.4 V/V   19.963 to 20.017 V/V                met
+Full-scale error                            ≤ 2 %              0.031 to 0.149 %                    met
+Residual offset after calibration           ±20 uV             -3.9 to 8.1 uV (30 of 32 runs)      pending
+Ripple, differential pp                     ≤ 20 mV            5.5 to 12.5 mV (30 of 32 runs)      pending
+Settling to 0.1 % from en                   ≤ 40 us            16.4 to 20.6 us                     met
+Ready after the end of calibration          ≥ 0 us             18.11 to 18.14 us (30 of 32 runs)   pending
+Ready after settling                        ≥ 0 us             9.1 to 13.1 us                      met
+Start-up (bias and common modes)            ≤ 10 us            1.08 to 2.36 us                     met
+Noise 1 to 10 kHz, ss_hot                   ≤ 40 nV/rtHz       23.8 nV/rtHz (.noise estimate)      met
+Power, tt                                   ≤ 200 uW           120.2 uW                            met
+Standby current, ff_hot, reference off      ≤ 1 uA             0.54 uA                             met
+Gain change over trim codes 0 to 63         ≤ 0.1 %            0.003 to 0.008 %                    met
+Phase margin, signal loop                   ≥ 45 deg           93.3 to 96.5 deg                    met
+Phase margin, common-mode and local loops   ≥ 45 deg           90.0 to 138.9 deg                   met
+Closed-loop bandwidth, choppers held        reported           196 to 280 kHz
+OTA offset at code 32, 8 samples, tt        reported           -0.97 to 1.24 mV
+OTA offset at the best code, 8 samples, tt  reported           -74 to 48 uV
+==========================================  =================  ==================================  ===========
+
+The three pending rows miss two runs of 32: at ss_cold, mismatch sample 3, at vcm 0.3 and
+0.9 V, ngspice stops on 'timestep too small' about 45 ns after ``en`` rises, while ``vdd_sw``
+comes up, so those runs give no figure. The offset of 8.1 uV (ff_hot, vcm 0.3 and 0.9 V, sample
+3) is within the row but above the hand estimate below.
 
 Residual offset against a hand estimate
 ---------------------------------------
@@ -95,10 +125,11 @@ the blank with the same sign at every edge. We estimate each term for a 3-sigma 
   cancellation and 10 % mismatch gives 16 aC an edge, or 16 pA at 1 MHz, which G1 cancels with
   16 pA / 290 uS = 0.06 uV.
 
-The sum is about 1 uV at 3 sigma. The nominal runs read @@OFFSET_NOMINAL@@, and the mismatch runs
-of the offset row @@OFFSET_RANGE@@, in line with the estimate. At this level the transient
-tolerance matters as well: with reltol 1e-3 the offset moved by 0.03 to 0.49 uV against
-reltol 1e-4 at tt and ss_cold.
+The sum is about 1 uV at 3 sigma. The nominal runs read within ±0.7 uV (``signoff sim`` runs of the wake bench without mismatch at tt, ss_cold, ss_hot and ff_hot), and the mismatch runs
+of the offset row -3.9 to 8.1 uV. The nominal runs agree with the estimate; the worst
+mismatch samples, at ff_hot, read up to eight times more, and that term has not been found
+yet. At this level the transient tolerance matters as well: with reltol 1e-3 the offset moved
+by 0.03 to 0.49 uV against reltol 1e-4 at tt and ss_cold.
 
 Drawn blocks
 ------------
@@ -121,7 +152,7 @@ Block         Size (um)            Area (um2)   Own row, extracted (worst over c
 cap_array     189.6 x 193.0        36 593       Cin/Cfb within 1 % of 20: 0.036 %
 ota           100.0 x 76.3         7 628        capacitance on o1 at most 60 fF: 28.0 fF
 cmfb          24.8 x 23.4          579          common-mode gm 8.7 to 14.5 uS: 10.2 to 12.6 uS
-chopper_in    17.6 x 19.8          348          (Ron + 50 ohm) x 10 pF at most 40 ns: @@CHIN@@
+chopper_in    17.6 x 19.8          348          (Ron + 50 ohm) x 10 pF at most 40 ns: 35.5 ns
 chopper_fb    13.5 x 13.8          187          Ron x 0.5 pF at most 25 ns: 11.9 ns
 ============  ===================  ===========  ============================================
 
@@ -137,8 +168,13 @@ Plots
 
 The output hold around the first chopper edge after ``ready`` at +25 mV, vcm 0.9 V, at tt and
 ss_cold. ``o2`` dips by up to 0.55 V while the feedback capacitors recharge and recovers within
-about 40 ns; the pins hold. The records are the wake bench with ``o2`` saved, from ``signoff
-sim`` runs of this revision's schematic before the hold's closing edge was slowed, drawn by
+40 to 60 ns, while the pins hold. The records are the wake bench with ``o2`` saved, from ``signoff
+sim`` runs of this revision's schematic (cap_array, chopper_in and chopper_fb extracted), drawn by
 ``scripts/plot_benches.py --edge``.
 
-@@PLOTS@@
+.. image:: plots/wake.png
+
+.. image:: plots/gain.png
+
+The wake plot is the wake bench at tt, vcm 0.3 V, mismatch sample 1, and the gain plot the gain
+bench at tt, vcm 0.6 V, both from the CI run above, drawn by ``scripts/plot_benches.py``.

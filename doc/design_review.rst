@@ -117,7 +117,7 @@ Third round
 
 The first landing was reviewed by reading its netlists and re-running four of its benches; the
 revised plan was then reviewed once more by one reviewer with no part in it. Results are from
-@@RUNREF@@ unless a row names another run.
+the clean-clone CI run of commit e76c668 (schematic with cap_array, chopper_in and chopper_fb extracted, four corners, mismatch where the rows ask for it) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -137,20 +137,20 @@ revised plan was then reviewed once more by one reviewer with no part in it. Res
      - ``out_hold`` between G2's internal outputs and the pins, open over the edge blanks only;
        the feedback chopper and CMFB2 moved to ``o2``.
      - ``wake`` ripple at every corner and sample; ``gain`` full-scale error; ``doc/plots/edge.png``
-     - @@R3-1@@
+     - Run. Ripple 5.5 to 12.5 mV pp in 30 of 32 wake runs (two ss_cold runs give no value, pending), against 76 to 141 mV before; full-scale error 0.031 to 0.149 %, against 0.68 to 1.11 %. What is left is mostly glitches under 1 ns at the hold's edges (``doc/failures.rst``), above the 7 mV budget.
    * - R3-2
      - Small-signal gain 20.96 V/V at ss_cold, vcm 0.9 V: the 0.5 um feedback-chopper devices
        are barely on near VDD/2 at 1.08 V and -20 C.
      - high
      - Feedback-chopper devices of 4 um in two fingers.
      - ``blk_chopper_fb`` (own row ``feedback_chopper_tau``), ``chopper_fb`` configuration, ``gain``
-     - @@R3-2@@
+     - Run. Ron x Cfb 0.35 to 11.9 ns (11.9 ns at ss_cold) in ``blk_chopper_fb`` and 11.9 ns on the extracted ``chopper_fb``; gain 19.963 to 20.017 V/V at every corner and common mode, 19.97 V/V small-signal at ss_cold, vcm 0.9 V.
    * - R3-3
      - The whole-IP operating point fails at ss_cold, so a corner gives no figure.
      - high
      - Whole-IP benches ramp the supply from 0 V over 1 us with no operating point (``uic``).
      - every row at every corner
-     - @@R3-3@@
+     - Run. The operating point is gone; every gain, trim, loop, noise and standby run gives a value. Two of 32 wake runs (ss_cold, sample 3) stop on 'timestep too small' 45 ns after ``en`` rises, while ``vdd_sw`` ramps, so the offset, ripple and ready-order rows stay pending.
    * - R3-4
      - Standby 5.39 uA at ff, 1.32 V, 110 C: about 200 kit cells leak 4.3 uA in reset, G2
        0.85 uA.
@@ -159,7 +159,7 @@ revised plan was then reviewed once more by one reviewer with no part in it. Res
        comparator; G2 gates pulled to vdd; ``ready`` and ``trim`` isolated to 0.
      - ``standby`` bench with the gate-level controller; ``blk_power_switch`` (own row
        ``switched_rail_drop``)
-     - @@R3-4@@
+     - Run. Standby 0.54 uA at ff_hot with the gate-level controller and the clock running; ``vdd_sw`` drop 15.5 to 25.0 mV.
    * - R3-5
      - Gain change over the trim codes 0.142 % (ss_hot) and 0.128 % (ss_cold) against 0.1 %.
      - medium
@@ -167,27 +167,27 @@ revised plan was then reviewed once more by one reviewer with no part in it. Res
        decays through rhigh (about 11 us), and the first level was read 4 to 12 us after
        release. Each level is now held 24 us.
      - ``trim`` bench
-     - @@R3-5@@
+     - Run. 0.003 to 0.008 % over the corners.
    * - R3-6
      - A wake took 15 CPU minutes at tt and CI 79 minutes on 8 cores against a 30-minute aim.
      - medium
      - Sized-inverter drivers (one delay stage a chain), a one-wake ``wake`` and a ``rewake`` at
        tt, reltol 1e-3 after a comparison at tt and ss_cold, fewer saved nodes.
      - README run-time table; CI time
-     - @@R3-6@@
+     - Run. A wake of 72.5 us takes 406 to 454 CPU s, 5.6 to 6.3 s a simulated us, against about 10 before; CI took 3081 s on 8 cores, over the 30-minute aim (README).
    * - R3-7
      - The residual offset has never been set against a hand estimate.
      - medium
      - Hand estimate of the G2 term through C_o1 and of the switches' charge injection.
      - datasheet, "Residual offset against a hand estimate"
-     - Estimate about 1 uV at 3 sigma, dominated by the G2 term; @@R3-7@@
+     - Estimate about 1 uV at 3 sigma, dominated by the G2 term; the offset row reads -3.9 to 8.1 uV, and the ff_hot samples above the estimate are not explained yet.
    * - R3-8
      - Clamps on the PMOS gate lines would back-power ``vdd_sw`` through the drivers' PMOS.
      - high
      - No node driven from ``vdd_sw`` is clamped: each line that sits high while disabled ends
        in an always-on NAND of ``en_late``; NMOS lines have weak pull-downs on ``en_lateb``.
      - ``standby`` bench
-     - @@R3-8@@
+     - Run. 0.54 uA at ff_hot (``standby``); no node driven from ``vdd_sw`` is clamped.
    * - R3-9
      - Logic that powers up with ``en`` high is never reset, and a step counter that starts
        between 89 and 233 raises ``ready`` with a random trim.
@@ -205,7 +205,7 @@ revised plan was then reviewed once more by one reviewer with no part in it. Res
      - The hold opens only when ``blank`` is high and ``cal`` low; through calibration the pins
        follow ``o2``, shorted at ``vocm``.
      - ``gain`` ``startup_us``; ``rewake``
-     - @@R3-10@@
+     - Run. ``startup_us`` 1.08 to 2.36 us; the zero-input wake after a full-scale wake reads 0.32 uV and 1.67 mV pp (``rewake``, tt).
    * - R3-11
      - Ripple over every period after ready includes the +25 to 0 mV step, about 465 mV pp.
      - medium
@@ -218,4 +218,4 @@ revised plan was then reviewed once more by one reviewer with no part in it. Res
      - Run time budgeted in CPU seconds a simulated us, gain levels of 18 us aligned to the
        chopper, CI time recorded.
      - README run-time table; CI time
-     - @@R3-12@@
+     - Run. Gain 5.5 to 6.1 and wake 5.6 to 6.3 CPU s a simulated us; 32 wakes and 12 gain runs take about 21 000 CPU s, so CI takes 51 minutes on 8 cores and would pass two hours on 2.
