@@ -8,7 +8,7 @@ CORNER ?= tt
 
 .PHONY: all setup rtl gates netlists wake gain test signoff clean
 
-all: rtl gates netlists layout
+all: rtl gates netlists layout extracted
 
 setup: build/.setup
 
@@ -30,6 +30,7 @@ build/rtl/cupchop_ctrl_gates.spice: rtl/cupchop_ctrl.sv scripts/synth_ctrl.sh
 
 netlists:
 	$(PYTHON) circuits/gen_cap_array.py
+	$(PYTHON) benches/gen_rail_steps.py
 
 # main job: one wake at the typical corner, without mismatch
 wake: setup all

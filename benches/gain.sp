@@ -8,6 +8,8 @@ cupchop gain bench: +25 mV from the wake, then -25, +2.5 and -2.5 mV
 .param vcm=0.6
 .include circuits/cupchop_logic.spice
 .include circuits/core.spice
+* no step over 4 ns while vdd_sw ramps (benches/gen_rail_steps.py)
+.include benches/rail_steps_wake.spice
 .include circuits/cupchop.spice
 .model cupchop_ctrl_cosim d_cosim simulation="$ROOT/build/rtl/cupchop_cosim.so" delay=0.3n
 

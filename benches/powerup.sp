@@ -7,6 +7,8 @@ cupchop powerup bench: wake with the controller's flip-flops started in harmful 
 .param vin=25m
 .csparam half={vdd/2}
 .include circuits/core.spice
+* no step over 4 ns while vdd_sw ramps (benches/gen_rail_steps.py)
+.include benches/rail_steps_wake.spice
 .include build/rtl/cupchop_ctrl_gates.spice
 
 * supplies; the reference has its own bench supply

@@ -6,6 +6,8 @@ cupchop rewake bench: a full-scale wake, 5 us asleep, then a zero-input wake
 .param vin1=25m
 .include circuits/cupchop_logic.spice
 .include circuits/core.spice
+* no step over 4 ns while vdd_sw ramps (benches/gen_rail_steps.py)
+.include benches/rail_steps_rewake.spice
 .include circuits/cupchop.spice
 .model cupchop_ctrl_cosim d_cosim simulation="$ROOT/build/rtl/cupchop_cosim.so" delay=0.3n
 

@@ -8,6 +8,8 @@ cupchop wake bench: one wake at full scale, then zero input for the offset
 .param vin1=25m
 .include circuits/cupchop_logic.spice
 .include circuits/core.spice
+* no step over 4 ns while vdd_sw ramps (benches/gen_rail_steps.py)
+.include benches/rail_steps_wake.spice
 .include circuits/cupchop.spice
 .model cupchop_ctrl_cosim d_cosim simulation="$ROOT/build/rtl/cupchop_cosim.so" delay=0.3n
 

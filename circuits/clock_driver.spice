@@ -20,12 +20,13 @@ xpa y a mid vdd sg13_lv_pmos w={wp} l=0.13u
 xpb mid b vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends drv_nor2
 
-* Dead-time delay, non-inverting: 2.6 to 4.5 ns over the corners
+* Dead-time delay, non-inverting: 2.9 to 4.9 ns over the corners
 * Long channels and gate capacitors slow the first stage, so one stage pair stands in for a
-* chain of delay cells.
+* chain of delay cells. Its two widths give equal delays on both edges, which keeps the dead
+* time after either chop edge inside 2 to 5 ns at the crossings too.
 .subckt drv_delay vdd vss a y
-xn1 m a vss vss sg13_lv_nmos w=0.3u l=2u
-xp1 m a vdd vdd sg13_lv_pmos w=1.2u l=2u
+xn1 m a vss vss sg13_lv_nmos w=0.28u l=2u
+xp1 m a vdd vdd sg13_lv_pmos w=1.45u l=2u
 xcn vss m vss vss sg13_lv_nmos w=1.5u l=2u
 xcp vdd m vdd vdd sg13_lv_pmos w=1.5u l=2u
 xn2 y m vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -72,6 +72,13 @@ times a clock period. The clock pin now feeds the controller's bridge directly, 
 drive it with an 8 MHz sine that the bridge squares at vdd/2, which cut the start-up phase to a
 third of its time.
 
+With any XSPICE device in the deck ngspice lowers trtol from 7 to 1, which tightens its time-step
+control seven times. ``set xtrtol`` restores it. A wake at tt, vcm 0.3 V took 255 CPU seconds
+with 7 and 310 s with 3, against 360 s, but 7 moved the offset by 1.26 uV, more than a tenth of
+its margin, and with 3 one of four ss_cold wake runs stopped on the NaN described under
+'Power-up bench with the gate-level controller', at 3.31 us with 20 ns steps while the first
+stage's bias came up. The benches keep ngspice's trtol of 1.
+
 Operating point at ss_cold
 --------------------------
 
@@ -123,7 +130,14 @@ Dead time of the sized-inverter drivers
 
 The first sized-inverter delay, two inverters with 1.5 um channels, gave 0.38 ns of dead time
 between the feedback phases at tt against 2 to 5 ns. Gate capacitors on the first stage's
-output and 2 um channels now give 2.8 ns (tt) to 4.7 ns (ss_hot) in the clock-driver bench.
+output and 2 um channels gave 2.8 ns (tt) to 4.7 ns (ss_hot) in the clock-driver bench.
+
+``make crossings`` then read 1.92 ns at ff, 1.32 V, -20 C and 5.10 ns at ss, 1.08 V, 110 C,
+a spread wider than the budget. Most of it was the difference between the two edges: the delay's
+first stage pulled down through its 0.3 um NMOS faster than it pulled up through its 1.2 um
+PMOS, so the dead time after a falling chop edge was 12 to 33 % longer than after a rising one.
+With 0.28 um and 1.45 um the two edges agree within 0.4 ns, and the crossings read 2.10 to
+4.92 ns.
 
 Output hold injection against driver skew
 -----------------------------------------
@@ -170,9 +184,33 @@ Power-up bench with the gate-level controller
 The power-up bench (gate-level controller, flip-flops forced into harmful states while
 ``vdd_sw`` comes up) stops on 'timestep too small' 28 to 37 ns after ``en`` rises, while
 ``vdd_sw`` crosses about 0.5 V, or at the first gated clock edges. Gear and trap, reltol 1e-3
-and 1e-4, KLU, vntol, itl4, rshunt, pad capacitance and a sharper clock did not help, and the
-cause is not found. A d_cosim wake with the same ramp and a gate-level run without the core both
-pass. The bench is kept, with no row on it, and stays in ``signoff/pending``.
+and 1e-4, KLU, vntol, itl4, rshunt, pad capacitance and a sharper clock did not help.
+
+With ``set ngdebug`` ngspice prints 'non-convergence, node iref is nan': a device evaluation
+returns NaN, and the node named is only the first free node of the deck (it moves to ``inp``
+when ``iref`` is grounded). Every time step down to 2.5e-20 s then fails, which is why no
+tolerance helps. Removing the gate-level controller's cells clears it, removing any one cell
+type does not, and the operating point of every transistor at the last good time point shows
+no forward-biased junction and no terminal pair over 1.45 V. Which device gives the NaN is not
+found, and small changes anywhere in the deck move or clear it, as the next entry shows. The bench is kept, with
+no row on it, and stays in ``signoff/pending``.
+
+Switched-rail ramp
+------------------
+
+Two of the 32 wake runs of the first clean CI run (ss_cold, sample 3, vcm 0.3 and 0.9 V)
+stopped on 'timestep too small' 45 ns after ``en`` rose, while ``vdd_sw`` came up from 0 to
+1 V in about 60 ns (2.2 mA peak at ss_cold). ngspice crossed the kit cells' switching region
+in steps of 7 to 20 ns, and the same NaN as in the power-up bench appeared. The whole-IP
+benches now include an idle PWL source whose breakpoints keep every step under 4 ns for 0.8 us
+after each ``en`` rise (``benches/gen_rail_steps.py``), and the failing run passes.
+
+A 2 pF capacitor from the header's gate to ``vdd_sw`` was tried as well, so that the soft
+pull-down's current would set a slope of about 2 V/us and an inrush peak of 0.8 mA. With it the
+eight ss_cold wake runs passed, but the power-switch bench then stopped on the NaN at ss_cold
+as ``en_late`` rose and its eight flip-flops left reset, and a wake with ngspice's trtol at 3
+stopped on it at 3.31 us. The capacitor was taken out again, so the rail still comes up in
+about 60 ns.
 
 Comparator and power-switch benches at the crossings
 -----------------------------------------------------
@@ -190,8 +228,11 @@ With ``ota``, ``cmfb`` and ``chopper_fb`` added to the drawn leaves of the whole
 configuration, the first wakes of a CI run took about 19 minutes each with eight runs in
 parallel, which put the whole run past two hours. Magic extracts every finger as its own
 device, so the ota's 29 devices became 160 and the core's transistor count nearly doubled.
-The whole IP now keeps the schematics of ``ota`` and ``cmfb``; both blocks keep their own
-configurations with DRC, LVS and an extracted row, and the item stays in ``signoff/pending``.
+The whole IP first kept the schematics of ``ota`` and ``cmfb``. Now ``make extracted`` takes
+Magic's netlist of each from ``signoff extract`` and merges fingers with the same nets and
+length into one device with summed width and junction areas, keeping every wiring capacitor
+(``layout/merge_fingers.py``), which gives the ota 33 devices and cmfb 11. A wake at tt on that
+netlist took 360 CPU seconds, as on the schematics.
 
 Glitches at the hold's edges
 ----------------------------

@@ -22,12 +22,23 @@ LVS_TAPS_cmfb := Rtapn vdd well ntap1 a=24.3p p=50.6u;Rtapp vss sub ptap1 a=24.3
   Mdt1 vss vss vss sub sg13_lv_nmos w=0.6u l=5u;Mdt2 vss vss vss sub sg13_lv_nmos w=0.6u l=5u;\
   Mdn1 vss vss vss sub sg13_lv_nmos w=10u l=0.5u ng=2;Mdn2 vss vss vss sub sg13_lv_nmos w=10u l=0.5u ng=2
 
-.PHONY: layout layout-check layout-rules
+.PHONY: layout layout-check layout-rules extracted
+
+# Magic's extraction of ota and cmfb with the fingers merged, which the whole IP simulates
+MERGED_BLOCKS := ota cmfb
 
 layout:
 	$(PYTHON_EXE) layout/draw_core.py
 
 layout-check: $(LAYOUT_BLOCKS:%=layout-check-%)
+
+extracted: layout
+	mkdir -p build/extracted/merged
+	for block in $(MERGED_BLOCKS); do \
+	  signoff extract signoff/$$block.toml $$block --to build/extracted/magic || exit 1; \
+	  python3 layout/merge_fingers.py build/extracted/magic/$$block.spice circuits/$$block.spice \
+	    build/extracted/merged/$$block.spice || exit 1; \
+	done
 
 # the own rule script alone, for CI; signoff runs the kit's DRC and LVS there
 layout-rules: layout
