@@ -132,36 +132,36 @@ err_count          0                         0                         0        
 clock_driver
 ------------
 
-===============  ==========  ===========  ==========  ===========
-Figure           ss_cold_hv  ff_hot_lv    ss_hot_bcs  ff_cold_wcs
-===============  ==========  ===========  ==========  ===========
-status           pass        pass         pass        pass
-dab              2.4035e-09  3.5278e-09   4.5303e-09  1.9243e-09
-dba              2.8034e-09  4.2385e-09   5.0973e-09  2.5612e-09
-dead_ns          2.4035      3.5278       4.5303      1.9243
-dead_max_ns      2.8034      4.2385       5.0973      2.5612
-hfirst           3.0421e-09  4.3427e-09   5.7907e-09  2.3752e-09
-hold_first_ns    3.0421      4.3427       5.7907      2.3752
-hlast            6.7601e-09  9.6561e-09   1.2058e-08  5.9528e-09
-hold_after_ns    6.7601      9.6561       12.058      5.9528
-hab              5.4456e-09  7.8706e-09   1.0321e-08  4.2994e-09
-hba              5.8796e-09  8.6859e-09   1.0715e-08  5.2783e-09
-hold_lead_ns     5.4456      7.8706       10.321      4.2994
-hcal             1.32        1.08         1.08        1.32
-hold_closed_cal  1           0.99998      1           1
-ci4off           3.0102e-07  3.0099e-07   3.0128e-07  3.0085e-07
-ci1on            3.0357e-07  3.0487e-07   3.0593e-07  3.0319e-07
-cal_bbm_ns       2.5491      3.8816       4.6508      2.3398
-ci_rise          1.533e-10   1.7519e-10   2.3692e-10  1.145e-10
-ci_rise_ns       0.1533      0.17519      0.23692     0.1145
-skew_open        -2.364e-12  -9.6071e-12  4.7221e-12  -2.951e-12
-skew_close       3.252e-11   1.5235e-10   1.345e-10   5.9129e-11
-hold_skew_ps     32.52       152.35       134.5       59.129
-hd_fall          1.7022e-10  2.1109e-10   2.7997e-10  1.3504e-10
-hd_fall_ns       0.17022     0.21109      0.27997     0.13504
-hd_rise          1.2782e-09  1.4376e-09   2.0497e-09  9.8142e-10
-hd_rise_ns       1.2782      1.4376       2.0497      0.98142
-===============  ==========  ===========  ==========  ===========
+===============  ===========  ==========  ==========  ===========
+Figure           ss_cold_hv   ff_hot_lv   ss_hot_bcs  ff_cold_wcs
+===============  ===========  ==========  ==========  ===========
+status           pass         pass        pass        pass
+dab              2.6256e-09   3.8514e-09  4.9236e-09  2.0971e-09
+dba              2.4686e-09   3.7229e-09  4.5002e-09  2.2583e-09
+dead_ns          2.4686       3.7229      4.5002      2.0971
+dead_max_ns      2.6256       3.8514      4.9236      2.2583
+hfirst           3.4162e-09   4.8255e-09  6.4681e-09  2.6556e-09
+hold_first_ns    3.4162       4.8255      6.4681      2.6556
+hlast            6.1286e-09   8.6883e-09  1.0902e-08  5.3766e-09
+hold_after_ns    6.1286       8.6883      10.902      5.3766
+hab              6.0418e-09   8.6769e-09  1.1392e-08  4.7527e-09
+hba              5.225e-09    7.7046e-09  9.5053e-09  4.6907e-09
+hold_lead_ns     5.2249       7.7046      9.5053      4.6907
+hcal             1.32         1.08        1.08        1.32
+hold_closed_cal  1            0.99998     1           1
+ci4off           3.0102e-07   3.0099e-07  3.0129e-07  3.0085e-07
+ci1on            3.0324e-07   3.0438e-07  3.0535e-07  3.029e-07
+cal_bbm_ns       2.2233       3.385       4.0602      2.0435
+ci_rise          1.538e-10    1.6722e-10  2.3639e-10  1.2048e-10
+ci_rise_ns       0.1538       0.16722     0.23639     0.12048
+skew_open        -1.9656e-12  -8.174e-12  5.0895e-12  -3.602e-12
+skew_close       3.1038e-11   1.5204e-10  1.3462e-10  5.93e-11
+hold_skew_ps     31.038       152.04      134.62      59.3
+hd_fall          1.7143e-10   2.1065e-10  2.7912e-10  1.3499e-10
+hd_fall_ns       0.17143      0.21065     0.27912     0.13499
+hd_rise          1.279e-09    1.4388e-09  2.0513e-09  9.8455e-10
+hd_rise_ns       1.279        1.4388      2.0513      0.98455
+===============  ===========  ==========  ==========  ===========
 
 chopper_fb
 ----------
@@ -283,7 +283,7 @@ off3                5.7018e-09   1.1217e-05  3.166e-07   1.1555e-07
 off4                5.7018e-09   1.1217e-05  3.166e-07   1.1555e-07
 off5                1.32         1.08        1.08        1.32
 off_code            32           32          32          32
-off_sum_v           1.4339e-07   0.00010193  2.9719e-06  1.7183e-06
+off_sum_v           1.6233e-07   0.00010213  2.9972e-06  1.8637e-06
 c0                  1.32         1.08        1.08        1.32
 c1                  5.7018e-09   1.1217e-05  3.166e-07   1.1555e-07
 c2                  1.32         1.08        1.08        1.32
@@ -292,15 +292,15 @@ c4                  1.32         1.08        1.08        1.32
 c5                  5.7018e-09   1.1217e-05  3.166e-07   1.1555e-07
 sar_code            21           21          21          21
 code_error          -1.7255e-08  0.00034713  9.0834e-06  2.2098e-06
-dead_ab             2.4041e-09   3.5265e-09  4.4914e-09  1.9302e-09
-dead_ba             2.7826e-09   4.2199e-09  5.0916e-09  2.5384e-09
-dead_ns             2.404        3.5265      4.4914      1.9302
+dead_ab             2.6279e-09   3.837e-09   4.8894e-09  2.1115e-09
+dead_ba             2.4607e-09   3.7265e-09  4.49e-09    2.2492e-09
+dead_ns             2.4607       3.7265      4.49        2.1115
 chop_period         2e-06        2e-06       2e-06       2e-06
 chop_khz            500          500         500         500
-ci_rise             1.3888e-10   1.4356e-10  2.1615e-10  9.9365e-11
-ci_rise_ns          0.13888      0.14356     0.21615     0.099365
-blank_first         2.4999e-07   2.4997e-07  2.4998e-07  2.4999e-07
-blank_ns            249.99       249.97      249.98      249.99
+ci_rise             1.3893e-10   1.4341e-10  2.1706e-10  9.9333e-11
+ci_rise_ns          0.13893      0.14341     0.21706     0.099333
+blank_first         2.4999e-07   2.4997e-07  2.4998e-07  2.4998e-07
+blank_ns            249.99       249.97      249.98      249.98
 ==================  ===========  ==========  ==========  ===========
 
 cap_array_ratio

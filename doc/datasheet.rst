@@ -70,37 +70,36 @@ ripple figures below include every glitch at the hold's edges, the largest of wh
 Characteristics
 ---------------
 
-Figures are from one clean-clone CI run (``bash .ci/run``, commit e76c668, whose circuits and
-benches are those of this revision): the whole IP as transistors, with ``cap_array``,
-``chopper_in`` and ``chopper_fb`` extracted and the other blocks as schematics, at four
-corners, with 4 fixed-seed mismatch samples where the specification asks for them.
+Figures are from one clean-clone CI run (``bash .ci/run``, commit e7c0553): the whole IP as
+transistors, with all five drawn blocks extracted (``cap_array``, ``chopper_in``,
+``chopper_fb``, and ``ota`` and ``cmfb`` with their fingers merged) and the other blocks as
+schematics, at four corners, with 4 fixed-seed mismatch samples where the specification asks
+for them.
 
 ==========================================  =================  ==================================  ===========
 Row                                         Limit              Result                              Status
 ==========================================  =================  ==================================  ===========
-Closed-loop gain, ±25 and ±2.5 mV           19.6 to 20.4 V/V   19.963 to 20.017 V/V                met
-Full-scale error                            ≤ 2 %              0.031 to 0.149 %                    met
-Residual offset after calibration           ±20 uV             -3.9 to 8.1 uV (30 of 32 runs)      pending
-Ripple, differential pp                     ≤ 20 mV            5.5 to 12.5 mV (30 of 32 runs)      pending
+Closed-loop gain, ±25 and ±2.5 mV           19.6 to 20.4 V/V   19.960 to 20.018 V/V                met
+Full-scale error                            ≤ 2 %              0.030 to 0.150 %                    met
+Residual offset after calibration           ±20 uV             -3.9 to 3.3 uV                      met
+Ripple, differential pp                     ≤ 20 mV            5.7 to 12.5 mV                      met
 Settling to 0.1 % from en                   ≤ 40 us            16.4 to 20.6 us                     met
-Ready after the end of calibration          ≥ 0 us             18.11 to 18.14 us (30 of 32 runs)   pending
+Ready after the end of calibration          ≥ 0 us             18.11 to 18.14 us                   met
 Ready after settling                        ≥ 0 us             9.1 to 13.1 us                      met
-Start-up (bias and common modes)            ≤ 10 us            1.08 to 2.36 us                     met
-Noise 1 to 10 kHz, ss_hot                   ≤ 40 nV/rtHz       23.8 nV/rtHz (.noise estimate)      met
+Start-up (bias and common modes)            ≤ 10 us            1.09 to 2.36 us                     met
+Noise 1 to 10 kHz, ss_hot                   ≤ 40 nV/rtHz       23.7 nV/rtHz (.noise estimate)      met
 Power, tt                                   ≤ 200 uW           120.2 uW                            met
 Standby current, ff_hot, reference off      ≤ 1 uA             0.54 uA                             met
-Gain change over trim codes 0 to 63         ≤ 0.1 %            0.003 to 0.008 %                    met
-Phase margin, signal loop                   ≥ 45 deg           93.3 to 96.5 deg                    met
-Phase margin, common-mode and local loops   ≥ 45 deg           90.0 to 138.9 deg                   met
-Closed-loop bandwidth, choppers held        reported           196 to 280 kHz
-OTA offset at code 32, 8 samples, tt        reported           -0.97 to 1.24 mV
-OTA offset at the best code, 8 samples, tt  reported           -74 to 48 uV
+Gain change over trim codes 0 to 63         ≤ 0.1 %            0.002 to 0.011 %                    met
+Phase margin, signal loop                   ≥ 45 deg           93.3 to 96.4 deg                    met
+Phase margin, common-mode and local loops   ≥ 45 deg           90.0 to 135.4 deg                   met
+Closed-loop bandwidth, choppers held        reported           197 to 282 kHz
+OTA offset at code 32, 8 samples, tt        reported           -0.68 to 0.37 mV
+OTA offset at the best code, 8 samples, tt  reported           -58 to 62 uV
 ==========================================  =================  ==================================  ===========
 
-The three pending rows miss two runs of 32: at ss_cold, mismatch sample 3, at vcm 0.3 and
-0.9 V, ngspice stops on 'timestep too small' about 45 ns after ``en`` rises, while ``vdd_sw``
-comes up, so those runs give no figure. The offset of 8.1 uV (ff_hot, vcm 0.3 and 0.9 V, sample
-3) is within the row but above the hand estimate below.
+The largest offset, -3.9 uV, is at ff_hot, vcm 0.3 V, sample 3, and is within the row but
+above the hand estimate below.
 
 Residual offset against a hand estimate
 ---------------------------------------
@@ -125,10 +124,12 @@ the blank with the same sign at every edge. We estimate each term for a 3-sigma 
   cancellation and 10 % mismatch gives 16 aC an edge, or 16 pA at 1 MHz, which G1 cancels with
   16 pA / 290 uS = 0.06 uV.
 
-The sum is about 1 uV at 3 sigma. The nominal runs read within ±0.7 uV (``signoff sim`` runs of the wake bench without mismatch at tt, ss_cold, ss_hot and ff_hot), and the mismatch runs
-of the offset row -3.9 to 8.1 uV. The nominal runs agree with the estimate; the worst
-mismatch samples, at ff_hot, read up to eight times more, and that term has not been found
-yet. At this level the transient tolerance matters as well: with reltol 1e-3 the offset moved
+The sum is about 1 uV at 3 sigma. The nominal runs read within ±0.7 uV (``signoff sim`` runs
+of the wake bench without mismatch at tt, ss_cold, ss_hot and ff_hot, on the previous
+revision with ``ota`` and ``cmfb`` as schematics), and the mismatch runs of the offset row -3.9
+to 3.3 uV (8.1 uV on that previous revision). The nominal runs agree with the estimate; the
+worst mismatch samples, at ff_hot, read up to four times more, and that term has not been
+found yet. At this level the transient tolerance matters as well: with reltol 1e-3 the offset moved
 by 0.03 to 0.49 uV against reltol 1e-4 at tt and ss_cold.
 
 Drawn blocks
@@ -139,9 +140,10 @@ Drawn blocks
 LVS, and the project's own check of the LU.b and wide-line spacing rules
 (``layout/check_rules.py``). Each has its own sign-off configuration with one row on the block
 alone, simulated from its extraction (capacitance only). The whole-IP benches simulate the
-extractions of ``cap_array``, ``chopper_in`` and ``chopper_fb`` and the schematics of ``ota`` and
-``cmfb``, because Magic extracts every finger as a device and the ota's 29 devices become 160,
-which made CI too long (``signoff/pending``). The trim
+extractions of all five. Magic writes every finger as a device, which made the ota's 29
+devices 160 and a wake three times slower, so ``make extracted`` merges the fingers of ``ota``
+and ``cmfb`` with the same nets and length into one device with the summed width and junction
+areas, keeping every wiring capacitor (``layout/merge_fingers.py``). The trim
 DAC, G2, the comparator, the bias, the virtual-ground bias, the hold, the switch drivers and the
 power switch are not drawn; the power switch's 75 pF of cap_cmim decoupling is meant to sit over
 the logic.
@@ -168,8 +170,8 @@ Plots
 
 The output hold around the first chopper edge after ``ready`` at +25 mV, vcm 0.9 V, at tt and
 ss_cold. ``o2`` dips by up to 0.55 V while the feedback capacitors recharge and recovers within
-40 to 60 ns, while the pins hold. The records are the wake bench with ``o2`` saved, from ``signoff
-sim`` runs of this revision's schematic (cap_array, chopper_in and chopper_fb extracted), drawn by
+40 to 60 ns, while the pins hold. The records are the wake bench with ``o2`` saved and cut at
+34 us, from ``signoff sim`` runs of commit e7c0553 with all five drawn blocks extracted, drawn by
 ``scripts/plot_benches.py --edge``.
 
 .. image:: plots/wake.png
@@ -177,4 +179,5 @@ sim`` runs of this revision's schematic (cap_array, chopper_in and chopper_fb ex
 .. image:: plots/gain.png
 
 The wake plot is the wake bench at tt, vcm 0.3 V, mismatch sample 1, and the gain plot the gain
-bench at tt, vcm 0.6 V, both from the CI run above, drawn by ``scripts/plot_benches.py``.
+bench at tt, vcm 0.6 V, both from the CI run above (extracted core), drawn by
+``scripts/plot_benches.py``.

@@ -117,7 +117,7 @@ Third round
 
 The first landing was reviewed by reading its netlists and re-running four of its benches; the
 revised plan was then reviewed once more by one reviewer with no part in it. Results are from
-the clean-clone CI run of commit e76c668 (schematic with cap_array, chopper_in and chopper_fb extracted, four corners, mismatch where the rows ask for it) unless a row names another run.
+the clean-clone CI run of commit e7c0553 (schematic with all five drawn blocks extracted, ota and cmfb with merged fingers, four corners, mismatch where the rows ask for it) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -137,20 +137,20 @@ the clean-clone CI run of commit e76c668 (schematic with cap_array, chopper_in a
      - ``out_hold`` between G2's internal outputs and the pins, open over the edge blanks only;
        the feedback chopper and CMFB2 moved to ``o2``.
      - ``wake`` ripple at every corner and sample; ``gain`` full-scale error; ``doc/plots/edge.png``
-     - Run. Ripple 5.5 to 12.5 mV pp in 30 of 32 wake runs (two ss_cold runs give no value, pending), against 76 to 141 mV before; full-scale error 0.031 to 0.149 %, against 0.68 to 1.11 %. What is left is mostly glitches under 1 ns at the hold's edges (``doc/failures.rst``), above the 7 mV budget.
+     - Run. Ripple 5.7 to 12.5 mV pp in all 32 wake runs, against 76 to 141 mV before; full-scale error 0.030 to 0.150 %, against 0.68 to 1.11 %. What is left is mostly glitches under 1 ns at the hold's edges (``doc/failures.rst``), above the 7 mV budget.
    * - R3-2
      - Small-signal gain 20.96 V/V at ss_cold, vcm 0.9 V: the 0.5 um feedback-chopper devices
        are barely on near VDD/2 at 1.08 V and -20 C.
      - high
      - Feedback-chopper devices of 4 um in two fingers.
      - ``blk_chopper_fb`` (own row ``feedback_chopper_tau``), ``chopper_fb`` configuration, ``gain``
-     - Run. Ron x Cfb 0.35 to 11.9 ns (11.9 ns at ss_cold) in ``blk_chopper_fb`` and 11.9 ns on the extracted ``chopper_fb``; gain 19.963 to 20.017 V/V at every corner and common mode, 19.97 V/V small-signal at ss_cold, vcm 0.9 V.
+     - Run. Ron x Cfb 0.35 to 11.9 ns (11.9 ns at ss_cold) in ``blk_chopper_fb`` and 11.9 ns on the extracted ``chopper_fb``; gain 19.960 to 20.018 V/V at every corner and common mode.
    * - R3-3
      - The whole-IP operating point fails at ss_cold, so a corner gives no figure.
      - high
      - Whole-IP benches ramp the supply from 0 V over 1 us with no operating point (``uic``).
      - every row at every corner
-     - Run. The operating point is gone; every gain, trim, loop, noise and standby run gives a value. Two of 32 wake runs (ss_cold, sample 3) stop on 'timestep too small' 45 ns after ``en`` rises, while ``vdd_sw`` ramps, so the offset, ripple and ready-order rows stay pending.
+     - Run. The operating point is gone, and every run of every row gives a value. Two ss_cold wake runs of the first such CI run stopped on 'timestep too small' while ``vdd_sw`` ramped (a NaN from a device evaluation); the whole-IP benches now keep ngspice's steps under 4 ns for 0.8 us after ``en`` rises (``doc/failures.rst``, 'Switched-rail ramp').
    * - R3-4
      - Standby 5.39 uA at ff, 1.32 V, 110 C: about 200 kit cells leak 4.3 uA in reset, G2
        0.85 uA.
@@ -167,20 +167,20 @@ the clean-clone CI run of commit e76c668 (schematic with cap_array, chopper_in a
        decays through rhigh (about 11 us), and the first level was read 4 to 12 us after
        release. Each level is now held 24 us.
      - ``trim`` bench
-     - Run. 0.003 to 0.008 % over the corners.
+     - Run. 0.002 to 0.011 % over the corners.
    * - R3-6
      - A wake took 15 CPU minutes at tt and CI 79 minutes on 8 cores against a 30-minute aim.
      - medium
      - Sized-inverter drivers (one delay stage a chain), a one-wake ``wake`` and a ``rewake`` at
        tt, reltol 1e-3 after a comparison at tt and ss_cold, fewer saved nodes.
      - README run-time table; CI time
-     - Run. A wake of 72.5 us takes 406 to 454 CPU s, 5.6 to 6.3 s a simulated us, against about 10 before; CI took 3081 s on 8 cores, over the 30-minute aim (README).
+     - Run. A wake of 72.5 us takes 412 to 527 s with eight runs on the 8 cores, 5.7 to 7.3 s a simulated us, against about 10 before; CI took 3719 s on 8 cores, over the 30-minute aim and over an hour, with a ``make crossings`` run beside it for 24 minutes (earlier runs of nearly the same benches 2444 to 3081 s). The cause and the machine's spread are in the README.
    * - R3-7
      - The residual offset has never been set against a hand estimate.
      - medium
      - Hand estimate of the G2 term through C_o1 and of the switches' charge injection.
      - datasheet, "Residual offset against a hand estimate"
-     - Estimate about 1 uV at 3 sigma, dominated by the G2 term; the offset row reads -3.9 to 8.1 uV, and the ff_hot samples above the estimate are not explained yet.
+     - Estimate about 1 uV at 3 sigma, dominated by the G2 term; the offset row reads -3.9 to 3.3 uV, and the ff_hot samples above the estimate are not explained yet.
    * - R3-8
      - Clamps on the PMOS gate lines would back-power ``vdd_sw`` through the drivers' PMOS.
      - high
@@ -195,9 +195,10 @@ the clean-clone CI run of commit e76c668 (schematic with cap_array, chopper_in a
      - ``en_late`` rises only once ``vdd_sw`` is within about 5 % of vdd and is the
        controller's reset.
      - ``powerup`` bench (gate-level controller started in harmful states); ``blk_power_switch``
-     - Not covered yet. The power-up bench stops on 'timestep too small' while ``vdd_sw`` ramps
-       (``doc/failures.rst``) and is pending. The power-switch bench shows ``en_late`` rising
-       with ``vdd_sw`` at 96 to 99 % of vdd at every corner (``signoff sim``, schematic).
+     - Not covered yet. The power-up bench stops on 'timestep too small' while ``vdd_sw`` ramps:
+       ngspice reads NaN from a device evaluation, at every step size, and the device is not
+       found (``doc/failures.rst``). It stays pending. The power-switch bench shows ``en_late``
+       rising with ``vdd_sw`` at 96 to 99 % of vdd at every corner (``signoff sim``, schematic).
    * - R3-10
      - A hold that followed ``blank`` through calibration would leave the pins floating until
        about 11.5 us after ``en``, so ``startup_us`` fails.
@@ -205,7 +206,7 @@ the clean-clone CI run of commit e76c668 (schematic with cap_array, chopper_in a
      - The hold opens only when ``blank`` is high and ``cal`` low; through calibration the pins
        follow ``o2``, shorted at ``vocm``.
      - ``gain`` ``startup_us``; ``rewake``
-     - Run. ``startup_us`` 1.08 to 2.36 us; the zero-input wake after a full-scale wake reads 0.32 uV and 1.67 mV pp (``rewake``, tt).
+     - Run. ``startup_us`` 1.09 to 2.36 us; the zero-input wake after a full-scale wake reads 0.16 uV and 1.65 mV pp (``rewake``, tt).
    * - R3-11
      - Ripple over every period after ready includes the +25 to 0 mV step, about 465 mV pp.
      - medium
@@ -218,4 +219,4 @@ the clean-clone CI run of commit e76c668 (schematic with cap_array, chopper_in a
      - Run time budgeted in CPU seconds a simulated us, gain levels of 18 us aligned to the
        chopper, CI time recorded.
      - README run-time table; CI time
-     - Run. Gain 5.5 to 6.1 and wake 5.6 to 6.3 CPU s a simulated us; 32 wakes and 12 gain runs take about 21 000 CPU s, so CI takes 51 minutes on 8 cores and would pass two hours on 2.
+     - Run. Gain 6.5 to 8.0 and wake 5.7 to 7.3 s a simulated us with eight runs on the 8 cores; 32 wakes and 12 gain runs take about 23 000 s, so CI takes about an hour on 8 cores and would take nearly four hours on 2. Not within the aim.

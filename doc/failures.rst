@@ -231,8 +231,9 @@ device, so the ota's 29 devices became 160 and the core's transistor count nearl
 The whole IP first kept the schematics of ``ota`` and ``cmfb``. Now ``make extracted`` takes
 Magic's netlist of each from ``signoff extract`` and merges fingers with the same nets and
 length into one device with summed width and junction areas, keeping every wiring capacitor
-(``layout/merge_fingers.py``), which gives the ota 33 devices and cmfb 11. A wake at tt on that
-netlist took 360 CPU seconds, as on the schematics.
+(``layout/merge_fingers.py``), which gives the ota 33 devices and cmfb 11. Two wakes at tt, vcm
+0.3 V, run side by side with ``signoff sim``, took 503 s on that netlist and 501 s on the
+schematics.
 
 Glitches at the hold's edges
 ----------------------------

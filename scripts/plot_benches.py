@@ -98,7 +98,7 @@ def main():
         plot_gain(arguments.gain, arguments.out / "gain.png", f"gain bench, {arguments.label}")
     if arguments.edge:
         raws = [(label, Path(raw), float(vdd)) for label, raw, vdd in arguments.edge]
-        plot_edge(raws, arguments.out / "edge.png", "output hold at a chopper edge, +25 mV, vcm 0.9 V, schematic")
+        plot_edge(raws, arguments.out / "edge.png", "output hold at a chopper edge, +25 mV, vcm 0.9 V, extracted core")
 
 
 if __name__ == "__main__":

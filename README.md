@@ -27,52 +27,47 @@ drivers sit on a switched rail, so the IP draws under 1 µA when disabled.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone on 8 cores (commit e76c668;
-a second run on commit 6812cc4, with the same circuits and benches, gave the same figures and
-ended SIGNOFF OPEN), from the schematic with the drawn
-`cap_array`, `chopper_in` and `chopper_fb` extracted. `ota` and `cmfb` are drawn too, but the
-whole-IP benches use their schematics (see `signoff/pending`). Corners are tt (1.2 V, 27 C),
+Every figure below comes from one `bash .ci/run` in a clean clone on 8 cores (commit e7c0553),
+from the schematic with all five drawn blocks extracted (`cap_array`, `chopper_in`,
+`chopper_fb`, and `ota` and `cmfb` with their fingers merged). Corners are tt (1.2 V, 27 C),
 ss_hot (1.08 V, 110 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 110 C); rows with mismatch
 use 4 fixed-seed samples, the OTA offset rows 8.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Full-scale error, tt | ≤ 2 % | 0.031 to 0.051 % | met |
-| Full-scale error, every corner | ≤ 2 % | 0.031 to 0.149 % | met |
-| Closed-loop gain | 19.6 to 20.4 V/V | 19.963 to 20.017 V/V | met |
-| Residual offset | ±20 µV | −3.9 to 8.1 µV in 30 of 32 runs | pending: 2 ss_cold runs stop while the switched rail ramps |
-| Ripple at the chopping frequency | ≤ 20 mV pp | 5.5 to 12.5 mV pp in 30 of 32 runs | pending: the same 2 runs |
+| Full-scale error, tt | ≤ 2 % | 0.030 to 0.051 % | met |
+| Full-scale error, every corner | ≤ 2 % | 0.030 to 0.150 % | met |
+| Closed-loop gain | 19.6 to 20.4 V/V | 19.960 to 20.018 V/V | met |
+| Residual offset | ±20 µV | −3.9 to 3.3 µV | met |
+| Ripple at the chopping frequency | ≤ 20 mV pp | 5.7 to 12.5 mV pp | met |
 | Settling to 0.1 % with calibration | ≤ 40 µs | 16.4 to 20.6 µs | met |
-| Input-referred noise, ss_hot | ≤ 40 nV/√Hz | 23.8 nV/√Hz (estimate from .noise) | met |
+| Input-referred noise, ss_hot | ≤ 40 nV/√Hz | 23.7 nV/√Hz (estimate from .noise) | met |
 | Power, tt | ≤ 200 µW | 120.2 µW | met |
 | Standby current, ff_hot | ≤ 1 µA | 0.54 µA | met |
-| Ready after calibration | ≥ 0 µs | 18.11 to 18.14 µs in 30 of 32 runs | pending: the same 2 runs |
-| Gain change over the trim codes | ≤ 0.1 % | 0.003 to 0.008 % | met |
-| Phase margin, signal loop | ≥ 45° | 93.3 to 96.5° | met |
-| Phase margin, common-mode loops | ≥ 45° | 90.0 to 138.9° | met |
-| Start-up | ≤ 10 µs | 1.08 to 2.36 µs | met |
+| Ready after calibration | ≥ 0 µs | 18.11 to 18.14 µs | met |
+| Gain change over the trim codes | ≤ 0.1 % | 0.002 to 0.011 % | met |
+| Phase margin, signal loop | ≥ 45° | 93.3 to 96.4° | met |
+| Phase margin, common-mode loops | ≥ 45° | 90.0 to 135.4° | met |
+| Start-up | ≤ 10 µs | 1.09 to 2.36 µs | met |
 | Model, logic bench, reset test, flow | | not built yet | pending |
-| Ready after settling (own row) | ≥ 0 µs | 9.11 to 13.14 µs | met |
-| Zero-input wake after a full-scale wake, offset and ripple (own rows, tt) | ±20 µV, ≤ 20 mV | 0.32 µV, 1.67 mV pp | met |
+| Ready after settling (own row) | ≥ 0 µs | 9.12 to 13.13 µs | met |
+| Zero-input wake after a full-scale wake, offset and ripple (own rows, tt) | ±20 µV, ≤ 20 mV | 0.16 µV, 1.65 mV pp | met |
 | Feedback chopper Ron·Cfb (own row) | ≤ 25 ns | 0.35 to 11.9 ns | met |
 | Output hold Ron (own row) | ≤ 2 kΩ | 68 to 1752 Ω | met |
-| Hold open before the new feedback phase (own row) | ≥ 0 ns | 6.2 to 10.3 ns | met |
+| Hold open before the new feedback phase (own row) | ≥ 0 ns | 6.1 to 9.5 ns | met |
 | vdd_sw drop at the logic's peak current (own row) | ≤ 30 mV | 15.5 to 25.0 mV | met |
-| Closed-loop bandwidth (reported) | | 196 to 280 kHz | |
-| OTA offset at code 32 (reported, 8 samples at tt) | | −0.97 to 1.24 mV | |
-| OTA offset at the best code (reported, 8 samples at tt) | | −74 to 48 µV | |
-| Noise, stretch | ≤ 20 nV/√Hz | 23.8 nV/√Hz | missed (stretch) |
+| Closed-loop bandwidth (reported) | | 197 to 282 kHz | |
+| OTA offset at code 32 (reported, 8 samples at tt) | | −0.68 to 0.37 mV | |
+| OTA offset at the best code (reported, 8 samples at tt) | | −58 to 62 µV | |
+| Noise, stretch | ≤ 20 nV/√Hz | 23.7 nV/√Hz | missed (stretch) |
 
 Each drawn block (`cap_array`, `chopper_in`, `chopper_fb`, `ota`, `cmfb`) ends SIGNOFF PASS in its
 own configuration: the kit's DRC and LVS, and one row on its extraction. The planted layout
 fault (no substrate tie in the switch blocks) and the planted Miller-capacitor fault are caught.
-The IP's own configuration ends SIGNOFF OPEN with the pending list of this revision: two of the
-32 wake runs (ss_cold, sample 3, at vcm 0.3 and 0.9 V) stop on 'timestep too small' about 45 ns
-after `en` rises, while `vdd_sw` comes up, and give no figure, and the model, the logic's bench
-and its flow are not built yet. Only SIGNOFF PASS is signed off.
-
-The residual offset reads up to 8.1 µV (ff_hot, sample 3), above the hand estimate of about
-1 µV in the datasheet; that difference is not explained yet.
+The IP's own configuration ends SIGNOFF OPEN: every row that is built is met, and the model, the
+logic's bench and its flow are not built yet. The gate-level power-up bench (`benches/powerup.sp`)
+still stops on 'timestep too small' and no row reads it (`signoff/pending`). Only SIGNOFF PASS is
+signed off.
 
 ## Run time
 
@@ -80,25 +75,32 @@ Whole-IP benches run with gear integration at reltol 1e-3. Against reltol 1e-4 t
 the time points and moved the figures by at most 0.49 µV of offset, 0.09 mV of ripple and
 0.017 V/V of gain at tt and ss_cold (wake and gain benches, `signoff sim`), each under a tenth
 of its margin. The block benches of the comparator and the power switch set reltol 1e-4 for
-themselves.
+themselves. ngspice's own trtol stays at the value it forces for XSPICE decks
+(`doc/failures.rst`, 'Bench run time').
 
-CPU time of one run of each bench, taken from the same CI run, where eight runs share the 8
-cores (one ngspice thread a run):
+Time of one run of each bench in the same CI run, where eight runs share the 8 cores (one
+ngspice thread a run), taken from the run folders' file times:
 
-| Bench | Simulated | CPU at tt | CPU at ss_cold | CPU s a simulated µs | Runs in CI |
+| Bench | Simulated | s at tt | s at ss_cold | s a simulated µs | Runs in CI |
 |---|---|---|---|---|---|
-| `wake` | 72.5 µs | 406 s | 439 s | 5.6 to 6.3 | 32 |
-| `gain` | 98.6 µs | 598 s | 590 s | 5.5 to 6.1 | 12 |
-| `trim` | 3 × 53 µs | 366 s | 337 s | 2.1 to 2.3 | 4 |
-| `rewake` | 90.5 µs | 428 s | | 4.7 | 1 |
-| `standby` | 6 µs | | | 14 (ff_hot) | 1 |
-| `loop`, `noise`, `ota_offset` | .ac, .noise, .op | 12 s, 4 s, 11 s | | | 4, 1, 8 |
-| block benches with rows | | 1 to 94 s | | | 16 |
+| `wake` | 72.5 µs | 482 | 441 | 5.7 to 7.3 | 32 |
+| `gain` | 98.6 µs | 661 | 678 | 6.5 to 8.0 | 12 |
+| `trim` | 3 × 53 µs | 447 | 424 | 2.3 to 3.2 | 4 |
+| `rewake` | 90.5 µs | 505 | | 5.6 | 1 |
+| `standby` | 6 µs | | | 17 (ff_hot) | 1 |
+| `loop` | .ac | 14 | 56 | | 4 |
+| `ota_offset` | .op | 13 | | | 8 (tt) |
+| block benches with rows | | 0 to 109 | | | 16 |
 
-The IP's sign-off took 2989 s and the whole CI run 3081 s (51 minutes) on 8 cores, over the
-30-minute aim; the second run took 2806 s, partly alongside a `make crossings` run. The wake and gain runs alone need about 21 000 CPU seconds, because the locked
-rows ask for 32 wakes and 12 gain runs of 70 to 100 µs each at about 6 CPU seconds a simulated
-µs. On a machine with 2 cores the same run would take over three hours.
+The IP's sign-off took 3572 s and the whole CI run 3719 s (62 minutes) on 8 cores, twice the
+30-minute aim and over an hour. The runs add up to about 26 500 s, because the locked rows ask
+for 32 wakes and 12 gain runs of 70 to 100 µs each at 6 to 8 s a simulated µs. A `make
+crossings` run shared the machine for the first 24 minutes, and the last 500 s are the
+`rewake` run alone, which signoff starts after every locked row's runs. The earlier CI runs of
+nearly the same benches took 2444 to 3081 s on this machine, and a tt wake alone took 360 s
+in one `signoff sim` run and 500 s in another with the same number of time points, so the
+machine's speed varies by a quarter or more from run to run. On a machine with 2 cores the
+run would take nearly four hours.
 
 ## Ports
 
@@ -142,8 +144,8 @@ that the corners leave out, writing `doc/crossings.rst`.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block; `cap_array.spice` is generated by `gen_cap_array.py` |
 | `rtl/` | the controller `cupchop_ctrl.sv` and its d_cosim wrapper |
-| `layout/` | `draw_core.py` and `draw_ota.py` (klayout.db with IHP's PCells), `check_rules.py` |
-| `benches/` | ngspice decks, their post scripts, and block benches under `blocks/` |
+| `layout/` | `draw_core.py` and `draw_ota.py` (klayout.db with IHP's PCells), `check_rules.py`, and `merge_fingers.py`, which merges the fingers of the ota's and cmfb's extraction (`make extracted`) |
+| `benches/` | ngspice decks, their post scripts, and block benches under `blocks/`; `rail_steps_*.spice`, the whole-IP benches' step limit while `vdd_sw` ramps, are generated by `gen_rail_steps.py` |
 | `cupchop/` | raw-file reader and the measurements behind the post scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `scripts/` | gate-level synthesis of the controller, crossing runs, plots |
