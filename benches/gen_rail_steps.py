@@ -8,7 +8,7 @@ cells on vdd_sw came up and the run stopped on 'timestep too small' (doc/failure
 from pathlib import Path
 
 SPACING_US = 0.004
-WINDOW_US = 0.8  # en rising to en_late risen, with the slowest corner's margin
+WINDOW_US = 0.8  # en_late rises 66 to 117 ns after en; the rest covers the controller's first steps
 FILES = {
     "rail_steps_wake.spice": [2.0],  # wake, gain: en rises at 2 us
     "rail_steps_rewake.spice": [2.0, 42.0],  # rewake: en rises at 2 and 42 us

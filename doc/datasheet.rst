@@ -70,7 +70,8 @@ ripple figures below include every glitch at the hold's edges, the largest of wh
 Characteristics
 ---------------
 
-Figures are from one clean-clone CI run (``bash .ci/run``, commit e7c0553): the whole IP as
+Figures are from one clean-clone CI run (``bash .ci/run``, commit e7c0553, repeated with the
+same figures on 4c6daa0): the whole IP as
 transistors, with all five drawn blocks extracted (``cap_array``, ``chopper_in``,
 ``chopper_fb``, and ``ota`` and ``cmfb`` with their fingers merged) and the other blocks as
 schematics, at four corners, with 4 fixed-seed mismatch samples where the specification asks

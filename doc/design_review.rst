@@ -174,7 +174,7 @@ the clean-clone CI run of commit e7c0553 (schematic with all five drawn blocks e
      - Sized-inverter drivers (one delay stage a chain), a one-wake ``wake`` and a ``rewake`` at
        tt, reltol 1e-3 after a comparison at tt and ss_cold, fewer saved nodes.
      - README run-time table; CI time
-     - Run. A wake of 72.5 us takes 412 to 527 s with eight runs on the 8 cores, 5.7 to 7.3 s a simulated us, against about 10 before; CI took 3719 s on 8 cores, over the 30-minute aim and over an hour, with a ``make crossings`` run beside it for 24 minutes (earlier runs of nearly the same benches 2444 to 3081 s). The cause and the machine's spread are in the README.
+     - Run. A wake of 72.5 us takes 412 to 527 s with eight runs on the 8 cores, 5.7 to 7.3 s a simulated us, against about 10 before; CI took 4110 s on 8 cores (commit 4c6daa0, same circuits and benches; 3719 s for e7c0553 with a ``make crossings`` run beside it), over the 30-minute aim and over an hour; earlier runs of nearly the same benches took 2444 to 3081 s. The cause and the machine's spread are in the README. Not within the aim.
    * - R3-7
      - The residual offset has never been set against a hand estimate.
      - medium
@@ -219,4 +219,4 @@ the clean-clone CI run of commit e7c0553 (schematic with all five drawn blocks e
      - Run time budgeted in CPU seconds a simulated us, gain levels of 18 us aligned to the
        chopper, CI time recorded.
      - README run-time table; CI time
-     - Run. Gain 6.5 to 8.0 and wake 5.7 to 7.3 s a simulated us with eight runs on the 8 cores; 32 wakes and 12 gain runs take about 23 000 s, so CI takes about an hour on 8 cores and would take nearly four hours on 2. Not within the aim.
+     - Run. Gain 6.5 to 8.0 and wake 5.7 to 7.3 s a simulated us with eight runs on the 8 cores; 32 wakes and 12 gain runs take about 23 000 to 25 000 s, so CI takes over an hour on 8 cores and would take about four hours on 2. Not within the aim.

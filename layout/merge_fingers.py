@@ -65,11 +65,13 @@ def merge(lines, names):
         if key not in groups:
             groups[key] = {"fingers": 0, "other": {}, **{item: 0.0 for item in SUMMED}}
             order.append(key)
+        if values.get("m", "1") not in ("1", "1.0"):
+            sys.exit(f"{fields[0]}: a multiplier m is not expected in Magic's output")
         group = groups[key]
-        group["fingers"] += 1
+        group["fingers"] += int(values.get("ng", "1"))
         for item in SUMMED:
             group[item] += number(values[item])
-        group["other"] = {k: v for k, v in values.items() if k not in SUMMED + ("l", "ng")}
+        group["other"] = {k: v for k, v in values.items() if k not in SUMMED + ("l", "ng", "m")}
 
     merged = []
     for index, key in enumerate(order):
@@ -92,7 +94,7 @@ def main():
     if any(line.startswith("+") for line in lines):
         sys.exit(f"{source}: continuation lines are not expected in Magic's output")
     out = merge(lines, schematic_names(Path(schematic).read_text().splitlines()))
-    out[0] = out[0] + ", fingers merged by layout/merge_fingers.py"
+    out.insert(0, f"* {Path(source).name} with its fingers merged by layout/merge_fingers.py")
     Path(target).write_text("\n".join(out) + "\n")
     devices = sum(1 for line in out if line[:1] in "Xx")
     print(f"{target}: {devices} devices")

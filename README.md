@@ -27,7 +27,8 @@ drivers sit on a switched rail, so the IP draws under 1 µA when disabled.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone on 8 cores (commit e7c0553),
+Every figure below comes from one `bash .ci/run` in a clean clone on 8 cores (commit e7c0553;
+the run of 4c6daa0, with the same circuits and benches, gave the same figures),
 from the schematic with all five drawn blocks extracted (`cap_array`, `chopper_in`,
 `chopper_fb`, and `ota` and `cmfb` with their fingers merged). Corners are tt (1.2 V, 27 C),
 ss_hot (1.08 V, 110 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 110 C); rows with mismatch
@@ -78,29 +79,30 @@ of its margin. The block benches of the comparator and the power switch set relt
 themselves. ngspice's own trtol stays at the value it forces for XSPICE decks
 (`doc/failures.rst`, 'Bench run time').
 
-Time of one run of each bench in the same CI run, where eight runs share the 8 cores (one
-ngspice thread a run), taken from the run folders' file times:
+Time of one run of each bench in the CI run of commit 4c6daa0 (the same circuits and benches
+as e7c0553, with nothing else on the machine), where eight runs share the 8 cores (one ngspice
+thread a run), taken from the run folders' file times:
 
 | Bench | Simulated | s at tt | s at ss_cold | s a simulated µs | Runs in CI |
 |---|---|---|---|---|---|
-| `wake` | 72.5 µs | 482 | 441 | 5.7 to 7.3 | 32 |
-| `gain` | 98.6 µs | 661 | 678 | 6.5 to 8.0 | 12 |
-| `trim` | 3 × 53 µs | 447 | 424 | 2.3 to 3.2 | 4 |
-| `rewake` | 90.5 µs | 505 | | 5.6 | 1 |
+| `wake` | 72.5 µs | 478 | 522 | 5.8 to 8.8 | 32 |
+| `gain` | 98.6 µs | 648 | 644 | 6.2 to 7.4 | 12 |
+| `trim` | 3 × 53 µs | 515 | 492 | 2.6 to 3.8 | 4 |
+| `rewake` | 90.5 µs | 604 | | 6.7 | 1 |
 | `standby` | 6 µs | | | 17 (ff_hot) | 1 |
-| `loop` | .ac | 14 | 56 | | 4 |
-| `ota_offset` | .op | 13 | | | 8 (tt) |
-| block benches with rows | | 0 to 109 | | | 16 |
+| `loop` | .ac | 24 | 72 | | 4 |
+| `ota_offset` | .op | 18 | | | 8 (tt) |
+| block benches with rows | | 0 to 131 | | | 16 |
 
-The IP's sign-off took 3572 s and the whole CI run 3719 s (62 minutes) on 8 cores, twice the
-30-minute aim and over an hour. The runs add up to about 26 500 s, because the locked rows ask
-for 32 wakes and 12 gain runs of 70 to 100 µs each at 6 to 8 s a simulated µs. A `make
-crossings` run shared the machine for the first 24 minutes, and the last 500 s are the
-`rewake` run alone, which signoff starts after every locked row's runs. The earlier CI runs of
-nearly the same benches took 2444 to 3081 s on this machine, and a tt wake alone took 360 s
-in one `signoff sim` run and 500 s in another with the same number of time points, so the
-machine's speed varies by a quarter or more from run to run. On a machine with 2 cores the
-run would take nearly four hours.
+That CI run took 4110 s (68 minutes) on 8 cores, and the IP's sign-off 3939 s of it. The run of
+e7c0553, with a `make crossings` run beside it for 24 minutes, took 3719 s. Both are over the
+30-minute aim and over an hour. The runs add up to about 28 800 s, because the locked rows ask
+for 32 wakes and 12 gain runs of 70 to 100 µs each at 6 to 9 s a simulated µs, and the last
+600 s are the `rewake` run alone, which signoff starts after every locked row's runs. Earlier
+CI runs of nearly the same benches took 2444 to 3081 s on this machine, and a tt wake alone took
+360 s in one `signoff sim` run and 500 s in another with the same number of time points, so the
+machine's speed varies by a quarter or more from run to run. On a machine with 2 cores the run
+would take about four hours. Bringing CI well under an hour is still open.
 
 ## Ports
 
