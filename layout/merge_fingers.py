@@ -62,11 +62,11 @@ def merge(lines, names):
         key, swap, values = key_of(fields)
         if swap:
             values = {SWAPPED.get(item, item): value for item, value in values.items()}
+        if values.get("m", "1") not in ("1", "1.0"):
+            sys.exit(f"{fields[0]}: a multiplier m is not expected in Magic's output")
         if key not in groups:
             groups[key] = {"fingers": 0, "other": {}, **{item: 0.0 for item in SUMMED}}
             order.append(key)
-        if values.get("m", "1") not in ("1", "1.0"):
-            sys.exit(f"{fields[0]}: a multiplier m is not expected in Magic's output")
         group = groups[key]
         group["fingers"] += int(values.get("ng", "1"))
         for item in SUMMED:
