@@ -73,7 +73,8 @@ drive it with an 8 MHz sine that the bridge squares at vdd/2, which cut the star
 third of its time.
 
 With any XSPICE device in the deck ngspice lowers trtol from 7 to 1, which tightens its time-step
-control seven times. ``set xtrtol`` restores it. A wake at tt, vcm 0.3 V took 255 CPU seconds
+control seven times. ``set xtrtol`` restores it. In ``signoff sim`` runs with the drawn blocks
+extracted and the 2 pF capacitor of 'Switched-rail ramp' in place, a wake at tt, vcm 0.3 V took 255 s
 with 7 and 310 s with 3, against 360 s, but 7 moved the offset by 1.26 uV, more than a tenth of
 its margin, and with 3 one of four ss_cold wake runs stopped on the NaN described under
 'Power-up bench with the gate-level controller', at 3.31 us with 20 ns steps while the first
@@ -203,9 +204,11 @@ stopped on 'timestep too small' 45 ns after ``en`` rose, while ``vdd_sw`` came u
 1 V in about 60 ns (2.2 mA peak at ss_cold). ngspice crossed the kit cells' switching region
 in steps of 7 to 20 ns, and the same NaN as in the power-up bench appeared. The whole-IP
 benches now include an idle PWL source whose breakpoints keep every step under 4 ns for 0.8 us
-after each ``en`` rise (``benches/gen_rail_steps.py``), and the failing run passes.
+after each ``en`` rise (``benches/gen_rail_steps.py``), and in the clean-clone CI run of
+e7c0553 (extracted core) every one of the 32 wake runs gives a value.
 
-A 2 pF capacitor from the header's gate to ``vdd_sw`` was tried as well, so that the soft
+A 2 pF capacitor from the header's gate to ``vdd_sw`` was tried as well (``signoff sim`` runs,
+drawn blocks extracted), so that the soft
 pull-down's current would set a slope of about 2 V/us and an inrush peak of 0.8 mA. With it the
 eight ss_cold wake runs passed, but the power-switch bench then stopped on the NaN at ss_cold
 as ``en_late`` rose and its eight flip-flops left reset, and a wake with ngspice's trtol at 3
