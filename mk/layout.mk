@@ -24,8 +24,9 @@ LVS_TAPS_cmfb := Rtapn vdd well ntap1 a=24.3p p=50.6u;Rtapp vss sub ptap1 a=24.3
 
 .PHONY: layout layout-check layout-rules extracted
 
-# Magic's extraction of ota and cmfb with the fingers merged, which the whole IP simulates
-MERGED_BLOCKS := ota cmfb
+# Magic's extraction of the drawn transistor blocks with the fingers merged, which the whole IP
+# simulates
+MERGED_BLOCKS := chopper_in chopper_fb ota cmfb
 
 layout:
 	$(PYTHON_EXE) layout/draw_core.py
