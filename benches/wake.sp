@@ -1,7 +1,7 @@
 cupchop wake bench: one wake at full scale, then zero input for the offset
 * Whole IP as transistors, with the calibration logic co-simulated (d_cosim). The supply ramps
 * from 0 V with no operating point, as at power-up, and en rises once it is up.
-* +25 mV holds 4 periods past ready, then 0 mV settles for 10 us before the 8 offset periods,
+* +25 mV holds 4 periods past ready, then 0 mV settles for 16 us before the 8 offset periods,
 * because a tail of the step decays through rhigh (R x Ctot about 11 us).
 * Figures come from benches/wake_post.py on wake.raw.
 .param vcm=0.6
@@ -40,7 +40,7 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn) v(en) v(ready) v(xdut.chop) v(xdut.cal) v(srcp) v(srcn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 5n 66.5u 0 20n uic
+tran 5n 72.5u 0 20n uic
 write wake.raw
 .endc
 .end

@@ -194,11 +194,18 @@ the clean-clone CI run of commit e7c0553 (schematic with all five drawn blocks e
      - high
      - ``en_late`` rises only once ``vdd_sw`` is within about 5 % of vdd and is the
        controller's reset.
-     - ``powerup`` bench (gate-level controller started in harmful states); ``blk_power_switch``
-     - Not covered yet. The power-up bench stops on 'timestep too small' while ``vdd_sw`` ramps:
-       ngspice reads NaN from a device evaluation, at every step size, and the device is not
-       found (``doc/failures.rst``). It stays pending. The power-switch bench shows ``en_late``
-       rising with ``vdd_sw`` at 96 to 99 % of vdd at every corner (``signoff sim``, schematic).
+     - ``powerup_reset`` and ``powerup`` benches (gate-level controller started in harmful
+       states); ``blk_power_switch``
+     - Partly covered. ``powerup_reset`` (``signoff sim``, tt, extracted core) holds the step
+       counter at 234 and the synchroniser at 11 until 24 ns before ``en_late`` rises, and all ten
+       flip-flops read 0 as ``en_late`` rises (rows ``powerup_forced`` and ``powerup_reset``, both
+       1). The whole power-up wake (``powerup``) stops on 'timestep too small' at the first
+       falling clock edge after ``en_late`` rises: a Newton step across a kit flip-flop's edge
+       sends the model's iterate far off, and ngspice retries from it once it holds NaN
+       (``doc/failures.rst``, 'Stops on NaN'). So ``ready`` against the end of calibration is
+       read only from the reset state, in the d_cosim wakes (``ready_order``); that part stays
+       pending. The power-switch bench shows ``en_late`` rising with ``vdd_sw`` at 96 to 99 % of
+       vdd at every corner (``signoff sim``, schematic).
    * - R3-10
      - A hold that followed ``blank`` through calibration would leave the pins floating until
        about 11.5 us after ``en``, so ``startup_us`` fails.

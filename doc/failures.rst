@@ -75,10 +75,31 @@ third of its time.
 With any XSPICE device in the deck ngspice lowers trtol from 7 to 1, which tightens its time-step
 control seven times. ``set xtrtol`` restores it. In ``signoff sim`` runs with the drawn blocks
 extracted and the 2 pF capacitor of 'Switched-rail ramp' in place, a wake at tt, vcm 0.3 V took 255 s
-with 7 and 310 s with 3, against 360 s, but 7 moved the offset by 1.26 uV, more than a tenth of
-its margin, and with 3 one of four ss_cold wake runs stopped on the NaN described under
-'Power-up bench with the gate-level controller', at 3.31 us with 20 ns steps while the first
-stage's bias came up. The benches keep ngspice's trtol of 1.
+with 7 and 310 s with 3, against 360 s, but 7 moved the offset by 1.26 uV, and with 3 one of
+four ss_cold wake runs stopped on the NaN described under 'Stops on NaN', at 3.31 us with 20 ns
+steps while the first stage's bias came up.
+
+The looser settings were tried again on the circuit without that capacitor (manual ngspice runs
+of the decks that ``signoff sim`` wrote, same seeds, drawn blocks extracted):
+
+- xtrtol 7: a tt wake took 293 s against 390 s with half the time points, and moved the offset
+  by 0.42 uV and the ripple by 0.5 mV, but both ss_cold wakes at vcm 0.9 V (samples 1 and 2)
+  stopped on NaN, at 9.16 and 12.16 us, during the successive approximation.
+- xtrtol 2: 20 % fewer time points, and both of those ss_cold wakes ran (offset moved by up to
+  0.5 uV), but the probe of 'Stops on NaN' counted three Newton iterates with nodes beyond 20 V
+  in a tt wake (the comparator at 11.0 and 13.0 us, the ``ready`` isolation at 31.5 us), each of
+  which could have ended the run, against none at trtol 1.
+- chgtol 1e-13 in place of 1e-14: an ss_cold wake ran with half the time points, but the tt wake
+  stopped on NaN at 18.42 us.
+- itl4 of 20 or 40: the same iterations as 10, since no time point needs more; the rejected
+  time points (a quarter) are all rejected on the truncation error.
+- KLU in place of Sparse: factor and solve took 17 s in place of 26 s of a 390 s tt wake, and the
+  offset moved by 0.16 to 0.22 uV.
+- A maximum step of 40 ns in place of 20 ns: 12 % fewer time points with xtrtol 7, but the
+  controller's bridge sees each clock crossing only at the next time point, so the blank's
+  length would vary by up to 40 ns in place of 20 ns.
+
+The benches keep ngspice's trtol of 1 and its default chgtol.
 
 Operating point at ss_cold
 --------------------------
@@ -167,7 +188,11 @@ With the hold in place, ss_hot at vcm 0.3 V read a small-signal gain of 19.28 V/
 changed 40 ns before a rising chopper edge, so each level lost its last period, and the four
 periods that were read started only 4 us after the step, while the loop settles with a time
 constant of about 1.2 us at ss_hot. The levels now change just after a chopper edge and last
-18 us, so the four periods start 10 us after the step.
+18 us, so the four periods start 10 us after the step. For run time the levels now last
+16 us (the first 9 us past ready), so the four periods start 8 us after the step. Read on the
+existing gain records with each window 2 us earlier, that moved the gain by +0.001 V/V at tt,
++0.002 V/V at ss_cold and -0.016 V/V at ss_hot (vcm 0.6, 0.3 and 0.3 V), where the loop's slow
+tail is still 0.08 % of a step; 14 us levels would have moved ss_hot by -0.12 V/V.
 
 Offset reading at reltol 1e-3
 -----------------------------
@@ -179,6 +204,16 @@ between two consecutive periods, long after the exponential part has gone, which
 resolution of the transient at reltol 1e-3 on nodes near 0.6 V, not a settling tail. The
 wake now settles for 16 us, and the check uses 2 uV, a tenth of the offset row.
 
+For run time the settling was cut to 10 us (a record of 66.5 us) after the existing wake records
+of tt, vcm 0.3 V and ss_cold, vcm 0.9 V (one sample each) and ff_hot, vcm 0.3 V (two samples),
+read as if they ended 6 us earlier, gave offsets within 0.16 uV of the full records. ss_hot was
+not among them. In the clean-clone CI run of commit 1b13d22, 7 of the 8 ss_hot wakes then failed
+that check (halves 2.2 to 3.5 uV apart): there the period means fall from about 240 uV 5 us
+after the step to about 1 uV 11 us after it (a time constant near 1.1 us) and then wander by
+about 2 uV, so the halves differed by the last of the decay and by that wander. The wake settles
+for 16 us again (a record of 72.5 us), as in the CI runs of e7c0553 and 4c6daa0, where all 32
+wakes passed the check.
+
 Power-up bench with the gate-level controller
 ---------------------------------------------
 
@@ -187,14 +222,15 @@ The power-up bench (gate-level controller, flip-flops forced into harmful states
 ``vdd_sw`` crosses about 0.5 V, or at the first gated clock edges. Gear and trap, reltol 1e-3
 and 1e-4, KLU, vntol, itl4, rshunt, pad capacitance and a sharper clock did not help.
 
-With ``set ngdebug`` ngspice prints 'non-convergence, node iref is nan': a device evaluation
-returns NaN, and the node named is only the first free node of the deck (it moves to ``inp``
-when ``iref`` is grounded). Every time step down to 2.5e-20 s then fails, which is why no
-tolerance helps. Removing the gate-level controller's cells clears it, removing any one cell
-type does not, and the operating point of every transistor at the last good time point shows
-no forward-biased junction and no terminal pair over 1.45 V. Which device gives the NaN is not
-found, and small changes anywhere in the deck move or clear it, as the next entry shows. The bench is kept, with
-no row on it, and stays in ``signoff/pending``.
+With ``set ngdebug`` ngspice prints 'non-convergence, node iref is nan', and every time step
+down to 2.5e-20 s then fails. The cause is given under 'Stops on NaN'. The bench has no XSPICE
+device, so ngspice keeps trtol at 7 there. A manual run with trtol 1, the value the whole-IP
+benches get, forced the ten flip-flops as intended and saw ``en_late`` clear all of them, then
+stopped at 2.22 us, at the first falling clock edge: the probe shows the master latches of
+three kit flip-flops at 50 to 100 V in the first Newton iterate of that step. With steps of at
+most 1 ns as well it stopped at 2.16 us the same way. A kit flip-flop regenerates within tens of
+ps, so a step of 1 ns across that edge already sends the unlimited model's iterate far off.
+The bench is kept, with no row on it, and stays in ``signoff/pending``.
 
 Switched-rail ramp
 ------------------
@@ -202,7 +238,8 @@ Switched-rail ramp
 Two of the 32 wake runs of the first clean CI run (ss_cold, sample 3, vcm 0.3 and 0.9 V)
 stopped on 'timestep too small' 45 ns after ``en`` rose, while ``vdd_sw`` came up from 0 to
 1 V in about 60 ns (2.2 mA peak at ss_cold). ngspice crossed the kit cells' switching region
-in steps of 7 to 20 ns, and the same NaN as in the power-up bench appeared. The whole-IP
+in steps of 7 to 20 ns, and the same NaN as in the power-up bench appeared (cause under
+'Stops on NaN'). The whole-IP
 benches now include an idle PWL source whose breakpoints keep every step under 4 ns for 0.8 us
 after each ``en`` rise (``benches/gen_rail_steps.py``), and in the clean-clone CI run of
 e7c0553 (extracted core) every one of the 32 wake runs gives a value.
@@ -214,6 +251,31 @@ eight ss_cold wake runs passed, but the power-switch bench then stopped on the N
 as ``en_late`` rose and its eight flip-flops left reset, and a wake with ngspice's trtol at 3
 stopped on it at 3.31 us. The capacitor was taken out again, so the rail still comes up in
 about 60 ns.
+
+Stops on NaN
+------------
+
+The stops on 'timestep too small' of the power-up bench, of the two ss_cold wakes in
+'Switched-rail ramp' and of the looser time-step settings in 'Bench run time' share one cause.
+It was found with a probe that wraps the evaluation function of every OSDI device and prints the
+node voltages that an evaluation reads whenever one lies beyond 20 V or a result is not finite
+(a preloaded library in a scratch folder, not part of the project).
+
+The kit's PSP103 and r3_cmc models have no voltage limiting (no ``$limit`` in their Verilog-A),
+so a Newton step taken across a regenerating latch or a chain of gates can send nodes to tens
+or hundreds of volts. In the tt wake with chgtol 1e-13 one iterate at 18.42 us, 6.8 ns after a
+chopper edge, put driver gates at -205 V and ``vdd_sw`` at 44 V, and the next held NaN. ngspice
+45 then retries the step from that solution: an OSDI device reads its voltages from the last
+iterate (``CKTrhsOld``, passed as ``prev_solve``), where the built-in models predict from the
+accepted states, and nothing restores that vector after a rejected step (as read in ngspice's
+published ``src/osdi/osdiload.c`` and ``src/spicelib/analysis/dctran.c``; the installed
+ngspice 45 behaves the same way). So every smaller step evaluates NaN again. Wild iterates that
+stay finite recover: the same run had eleven before, in the comparator during the successive
+approximation and in the drivers after it.
+
+Small steps across every fast edge keep the iterates near the rails: the probe counted none in
+a whole tt wake at trtol 1. This is why the whole-IP benches keep trtol 1 and limit the step
+while ``vdd_sw`` ramps, and it sets the run time of those benches.
 
 Comparator and power-switch benches at the crossings
 -----------------------------------------------------
@@ -236,7 +298,9 @@ Magic's netlist of each from ``signoff extract`` and merges fingers with the sam
 length into one device with summed width and junction areas, keeping every wiring capacitor
 (``layout/merge_fingers.py``), which gives the ota 33 devices and cmfb 11. Two wakes at tt, vcm
 0.3 V, run side by side with ``signoff sim``, took 503 s on that netlist and 501 s on the
-schematics.
+schematics. The two choppers are merged the same way since (chopper_in 32 to 8 devices,
+chopper_fb 16 to 8). With fewer devices each fixed seed gives every device a new mismatch draw,
+so the wake samples after that change are new samples, not the old ones moved.
 
 Glitches at the hold's edges
 ----------------------------

@@ -1,0 +1,77 @@
+* Power-up bench circuit, shared by benches/powerup.sp and benches/powerup_reset.sp:
+* gate-level controller (scripts/synth_ctrl.sh), power switch, pin buffers and core at the
+* corner under test, with bench switches that hold ten flip-flops in harmful states until
+* 2.065 us. The decks set vcm, vin and half.
+* The d_cosim benches get trtol 1 from ngspice's XSPICE rule; this deck has no XSPICE device, so it
+* asks for the same time-step control (doc/failures.rst, 'Stops on NaN').
+.option trtol=1
+.include circuits/core.spice
+* no step over 4 ns while vdd_sw ramps (benches/gen_rail_steps.py)
+.include benches/rail_steps_wake.spice
+.include build/rtl/cupchop_ctrl_gates.spice
+
+* supplies; the reference has its own bench supply
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrefsup refsup 0 pwl(0 0 1u {vdd})
+iiref refsup iref dc 5u
+
+* +25 mV through 50 ohm a side
+vsrcp srcp 0 {vcm+vin/2}
+vsrcn srcn 0 {vcm-vin/2}
+rsrcp srcp inp 50
+rsrcn srcn inn 50
+
+* 8 MHz clock as a sine through 50 ohm; the controller's own clock gate squares it
+vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
+rclk clksrc clk 50
+ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
+ren ensrc en 50
+
+* power switch and isolation
+xpsw vdd 0 en vdd_sw en_late en_lateb ready_sw t0 t1 t2 t3 t4 t5 ready trim0 trim1 trim2 trim3
++ trim4 trim5 power_switch
+
+* controller on the switched rail, reset by en_late
+xctrl vdd_sw 0 clk en_late_b cmp bias_en_a cal_a vg_rst_a o1_rst_a out_rst_a cmp_clk_a chop_a blank_a
++ tr0_a tr1_a tr2_a tr3_a tr4_a tr5_a ready_a cupchop_ctrl
+
+* pin and control buffers
+xien en_late_b en_late vdd_sw 0 sg13g2_buf_1
+xoready ready_sw ready_a vdd_sw 0 sg13g2_buf_2
+xot0 t0 tr0_a vdd_sw 0 sg13g2_buf_2
+xot1 t1 tr1_a vdd_sw 0 sg13g2_buf_2
+xot2 t2 tr2_a vdd_sw 0 sg13g2_buf_2
+xot3 t3 tr3_a vdd_sw 0 sg13g2_buf_2
+xot4 t4 tr4_a vdd_sw 0 sg13g2_buf_2
+xot5 t5 tr5_a vdd_sw 0 sg13g2_buf_2
+xochop chop chop_a vdd_sw 0 sg13g2_buf_2
+xoblank blank blank_a vdd_sw 0 sg13g2_buf_2
+xocal cal cal_a vdd_sw 0 sg13g2_buf_2
+xovgr vg_rst vg_rst_a vdd_sw 0 sg13g2_buf_2
+xoo1r o1_rst o1_rst_a vdd_sw 0 sg13g2_buf_2
+xoout out_rst out_rst_a vdd_sw 0 sg13g2_buf_2
+xoben bias_en bias_en_a vdd_sw 0 sg13g2_buf_2
+xocclk cmp_clk cmp_clk_a vdd_sw 0 sg13g2_buf_2
+
+xcore vdd 0 vdd_sw en_late en_lateb inp inn outp outn iref chop blank cal vg_rst o1_rst out_rst
++ bias_en cmp_clk t0 t1 t2 t3 t4 t5 cmp core
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* harmful start states
+* Each switch ties a flop's slave storage node (net5 of sg13g2_dfrbpq_1, which Q follows) to
+* vdd_sw or ground. They open at 2.065 us, about 24 ns before en_late rises at tt.
+* step[2:0] is bit_cycle[2:0] in the netlist, since SAR_START is a multiple of 8.
+vforce force 0 pwl(0 0 2u 0 2.001u 1 2.065u 1 2.066u 0)
+.model force_sw sw vt=0.5 vh=0 ron=500 roff=1e12
+sstep0 xctrl.x89.net5 0 force 0 force_sw
+sstep1 xctrl.x90.net5 vdd_sw force 0 force_sw
+sstep2 xctrl.x91.net5 0 force 0 force_sw
+sstep3 xctrl.x92.net5 vdd_sw force 0 force_sw
+sstep4 xctrl.x93.net5 0 force 0 force_sw
+sstep5 xctrl.x94.net5 vdd_sw force 0 force_sw
+sstep6 xctrl.x95.net5 vdd_sw force 0 force_sw
+sstep7 xctrl.x96.net5 vdd_sw force 0 force_sw
+ssync0 xctrl.x97.net5 vdd_sw force 0 force_sw
+ssync1 xctrl.x98.net5 vdd_sw force 0 force_sw
+
