@@ -70,28 +70,27 @@ ripple figures below include every glitch at the hold's edges, the largest of wh
 Characteristics
 ---------------
 
-Figures are from one clean-clone CI run (``bash .ci/run``, commit e7c0553, repeated with the
-same figures on 4c6daa0): the whole IP as
-transistors, with all five drawn blocks extracted (``cap_array``, ``chopper_in``,
-``chopper_fb``, and ``ota`` and ``cmfb`` with their fingers merged) and the other blocks as
+Figures are from one clean-clone CI run (``bash .ci/run``, commit 41b2ed2): the whole IP as
+transistors, with all five drawn blocks extracted (``cap_array``, and ``chopper_in``,
+``chopper_fb``, ``ota`` and ``cmfb`` with their fingers merged) and the other blocks as
 schematics, at four corners, with 4 fixed-seed mismatch samples where the specification asks
 for them.
 
 ==========================================  =================  ==================================  ===========
 Row                                         Limit              Result                              Status
 ==========================================  =================  ==================================  ===========
-Closed-loop gain, ±25 and ±2.5 mV           19.6 to 20.4 V/V   19.960 to 20.018 V/V                met
-Full-scale error                            ≤ 2 %              0.030 to 0.150 %                    met
-Residual offset after calibration           ±20 uV             -3.9 to 3.3 uV                      met
-Ripple, differential pp                     ≤ 20 mV            5.7 to 12.5 mV                      met
+Closed-loop gain, ±25 and ±2.5 mV           19.6 to 20.4 V/V   19.945 to 20.017 V/V                met
+Full-scale error                            ≤ 2 %              0.032 to 0.163 %                    met
+Residual offset after calibration           ±20 uV             -3.8 to 2.9 uV                      met
+Ripple, differential pp                     ≤ 20 mV            5.0 to 13.7 mV                      met
 Settling to 0.1 % from en                   ≤ 40 us            16.4 to 20.6 us                     met
 Ready after the end of calibration          ≥ 0 us             18.11 to 18.14 us                   met
 Ready after settling                        ≥ 0 us             9.1 to 13.1 us                      met
 Start-up (bias and common modes)            ≤ 10 us            1.09 to 2.36 us                     met
 Noise 1 to 10 kHz, ss_hot                   ≤ 40 nV/rtHz       23.7 nV/rtHz (.noise estimate)      met
-Power, tt                                   ≤ 200 uW           120.2 uW                            met
+Power, tt                                   ≤ 200 uW           120.1 uW                            met
 Standby current, ff_hot, reference off      ≤ 1 uA             0.54 uA                             met
-Gain change over trim codes 0 to 63         ≤ 0.1 %            0.002 to 0.011 %                    met
+Gain change over trim codes 0 to 63         ≤ 0.1 %            0.002 to 0.010 %                    met
 Phase margin, signal loop                   ≥ 45 deg           93.3 to 96.4 deg                    met
 Phase margin, common-mode and local loops   ≥ 45 deg           90.0 to 135.4 deg                   met
 Closed-loop bandwidth, choppers held        reported           197 to 282 kHz
@@ -99,7 +98,7 @@ OTA offset at code 32, 8 samples, tt        reported           -0.68 to 0.37 mV
 OTA offset at the best code, 8 samples, tt  reported           -58 to 62 uV
 ==========================================  =================  ==================================  ===========
 
-The largest offset, -3.9 uV, is at ff_hot, vcm 0.3 V, sample 3, and is within the row but
+The largest offset, -3.8 uV, is at ff_hot, vcm 0.3 V, sample 1, and is within the row but
 above the hand estimate below.
 
 Residual offset against a hand estimate
@@ -127,8 +126,8 @@ the blank with the same sign at every edge. We estimate each term for a 3-sigma 
 
 The sum is about 1 uV at 3 sigma. The nominal runs read within ±0.7 uV (``signoff sim`` runs
 of the wake bench without mismatch at tt, ss_cold, ss_hot and ff_hot, on the previous
-revision with ``ota`` and ``cmfb`` as schematics), and the mismatch runs of the offset row -3.9
-to 3.3 uV (8.1 uV on that previous revision). The nominal runs agree with the estimate; the
+revision with ``ota`` and ``cmfb`` as schematics), and the mismatch runs of the offset row -3.8
+to 2.9 uV (8.1 uV on that previous revision). The nominal runs agree with the estimate; the
 worst mismatch samples, at ff_hot, read up to four times more, and that term has not been
 found yet. At this level the transient tolerance matters as well: with reltol 1e-3 the offset moved
 by 0.03 to 0.49 uV against reltol 1e-4 at tt and ss_cold.
@@ -142,9 +141,10 @@ LVS, and the project's own check of the LU.b and wide-line spacing rules
 (``layout/check_rules.py``). Each has its own sign-off configuration with one row on the block
 alone, simulated from its extraction (capacitance only). The whole-IP benches simulate the
 extractions of all five. Magic writes every finger as a device, which made the ota's 29
-devices 160 and a wake three times slower, so ``make extracted`` merges the fingers of ``ota``
-and ``cmfb`` with the same nets and length into one device with the summed width and junction
-areas, keeping every wiring capacitor (``layout/merge_fingers.py``). The trim
+devices 160 and a wake three times slower, so ``make extracted`` merges the fingers of
+``chopper_in``, ``chopper_fb``, ``ota`` and ``cmfb`` with the same nets and length into one
+device with the summed width and junction areas, keeping every wiring capacitor
+(``layout/merge_fingers.py``). The trim
 DAC, G2, the comparator, the bias, the virtual-ground bias, the hold, the switch drivers and the
 power switch are not drawn; the power switch's 75 pF of cap_cmim decoupling is meant to sit over
 the logic.

@@ -117,7 +117,7 @@ Third round
 
 The first landing was reviewed by reading its netlists and re-running four of its benches; the
 revised plan was then reviewed once more by one reviewer with no part in it. Results are from
-the clean-clone CI run of commit e7c0553 (schematic with all five drawn blocks extracted, ota and cmfb with merged fingers, four corners, mismatch where the rows ask for it) unless a row names another run.
+the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks extracted, the four transistor blocks with merged fingers, four corners, mismatch where the rows ask for it) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -137,20 +137,20 @@ the clean-clone CI run of commit e7c0553 (schematic with all five drawn blocks e
      - ``out_hold`` between G2's internal outputs and the pins, open over the edge blanks only;
        the feedback chopper and CMFB2 moved to ``o2``.
      - ``wake`` ripple at every corner and sample; ``gain`` full-scale error; ``doc/plots/edge.png``
-     - Run. Ripple 5.7 to 12.5 mV pp in all 32 wake runs, against 76 to 141 mV before; full-scale error 0.030 to 0.150 %, against 0.68 to 1.11 %. What is left is mostly glitches under 1 ns at the hold's edges (``doc/failures.rst``), above the 7 mV budget.
+     - Run. Ripple 5.0 to 13.7 mV pp in all 32 wake runs, against 76 to 141 mV before; full-scale error 0.032 to 0.163 %, against 0.68 to 1.11 %. What is left is mostly glitches under 1 ns at the hold's edges (``doc/failures.rst``), above the 7 mV budget.
    * - R3-2
      - Small-signal gain 20.96 V/V at ss_cold, vcm 0.9 V: the 0.5 um feedback-chopper devices
        are barely on near VDD/2 at 1.08 V and -20 C.
      - high
      - Feedback-chopper devices of 4 um in two fingers.
      - ``blk_chopper_fb`` (own row ``feedback_chopper_tau``), ``chopper_fb`` configuration, ``gain``
-     - Run. Ron x Cfb 0.35 to 11.9 ns (11.9 ns at ss_cold) in ``blk_chopper_fb`` and 11.9 ns on the extracted ``chopper_fb``; gain 19.960 to 20.018 V/V at every corner and common mode.
+     - Run. Ron x Cfb 0.35 to 11.9 ns (11.9 ns at ss_cold) in ``blk_chopper_fb`` and 11.9 ns on the extracted ``chopper_fb``; gain 19.945 to 20.017 V/V at every corner and common mode.
    * - R3-3
      - The whole-IP operating point fails at ss_cold, so a corner gives no figure.
      - high
      - Whole-IP benches ramp the supply from 0 V over 1 us with no operating point (``uic``).
      - every row at every corner
-     - Run. The operating point is gone, and every run of every row gives a value. Two ss_cold wake runs of the first such CI run stopped on 'timestep too small' while ``vdd_sw`` ramped (a NaN from a device evaluation); the whole-IP benches now keep ngspice's steps under 4 ns for 0.8 us after ``en`` rises (``doc/failures.rst``, 'Switched-rail ramp').
+     - Run. The operating point is gone, and every run of every row gives a value. Two ss_cold wake runs of the first such CI run stopped on 'timestep too small' while ``vdd_sw`` ramped (a NaN, whose cause is under 'Stops on NaN' in ``doc/failures.rst``); the whole-IP benches now keep ngspice's steps under 4 ns for 0.8 us after ``en`` rises (``doc/failures.rst``, 'Switched-rail ramp').
    * - R3-4
      - Standby 5.39 uA at ff, 1.32 V, 110 C: about 200 kit cells leak 4.3 uA in reset, G2
        0.85 uA.
@@ -167,20 +167,24 @@ the clean-clone CI run of commit e7c0553 (schematic with all five drawn blocks e
        decays through rhigh (about 11 us), and the first level was read 4 to 12 us after
        release. Each level is now held 24 us.
      - ``trim`` bench
-     - Run. 0.002 to 0.011 % over the corners.
+     - Run. 0.002 to 0.010 % over the corners.
    * - R3-6
      - A wake took 15 CPU minutes at tt and CI 79 minutes on 8 cores against a 30-minute aim.
      - medium
      - Sized-inverter drivers (one delay stage a chain), a one-wake ``wake`` and a ``rewake`` at
        tt, reltol 1e-3 after a comparison at tt and ss_cold, fewer saved nodes.
      - README run-time table; CI time
-     - Run. A wake of 72.5 us takes 412 to 527 s with eight runs on the 8 cores, 5.7 to 7.3 s a simulated us, against about 10 before; CI took 4110 s on 8 cores (commit 4c6daa0, same circuits and benches; 3719 s for e7c0553 with a ``make crossings`` run beside it), over the 30-minute aim and over an hour; earlier runs of nearly the same benches took 2444 to 3081 s. The cause and the machine's spread are in the README. Not within the aim.
+     - Run. A wake of 72.5 us takes 367 to 454 s and a gain run of 88.6 us 468 to 594 s with eight
+       runs on the 8 cores, 5.1 to 6.7 s a simulated us, against about 10 before; CI took 3122 s on
+       8 cores (commit 41b2ed2), over the 30-minute aim. Looser time-step control would cut a
+       fifth to a half of that but makes runs stop on NaN (``doc/failures.rst``, 'Stops on
+       NaN'). The cause is in the README. Not within the aim.
    * - R3-7
      - The residual offset has never been set against a hand estimate.
      - medium
      - Hand estimate of the G2 term through C_o1 and of the switches' charge injection.
      - datasheet, "Residual offset against a hand estimate"
-     - Estimate about 1 uV at 3 sigma, dominated by the G2 term; the offset row reads -3.9 to 3.3 uV, and the ff_hot samples above the estimate are not explained yet.
+     - Estimate about 1 uV at 3 sigma, dominated by the G2 term; the offset row reads -3.8 to 2.9 uV, and the ff_hot samples above the estimate are not explained yet.
    * - R3-8
      - Clamps on the PMOS gate lines would back-power ``vdd_sw`` through the drivers' PMOS.
      - high
@@ -196,7 +200,7 @@ the clean-clone CI run of commit e7c0553 (schematic with all five drawn blocks e
        controller's reset.
      - ``powerup_reset`` and ``powerup`` benches (gate-level controller started in harmful
        states); ``blk_power_switch``
-     - Partly covered. ``powerup_reset`` (``signoff sim``, tt, extracted core) holds the step
+     - Partly covered. ``powerup_reset`` (tt, extracted core) holds the step
        counter at 234 and the synchroniser at 11 until 24 ns before ``en_late`` rises, and all ten
        flip-flops read 0 as ``en_late`` rises (rows ``powerup_forced`` and ``powerup_reset``, both
        1). The whole power-up wake (``powerup``) stops on 'timestep too small' at the first
@@ -213,7 +217,7 @@ the clean-clone CI run of commit e7c0553 (schematic with all five drawn blocks e
      - The hold opens only when ``blank`` is high and ``cal`` low; through calibration the pins
        follow ``o2``, shorted at ``vocm``.
      - ``gain`` ``startup_us``; ``rewake``
-     - Run. ``startup_us`` 1.09 to 2.36 us; the zero-input wake after a full-scale wake reads 0.16 uV and 1.65 mV pp (``rewake``, tt).
+     - Run. ``startup_us`` 1.09 to 2.36 us; the zero-input wake after a full-scale wake reads -0.01 uV and 1.67 mV pp (``rewake``, tt).
    * - R3-11
      - Ripple over every period after ready includes the +25 to 0 mV step, about 465 mV pp.
      - medium
@@ -223,7 +227,7 @@ the clean-clone CI run of commit e7c0553 (schematic with all five drawn blocks e
    * - R3-12
      - Removing the driver cells alone caps the speed-up near 2.5 times.
      - medium
-     - Run time budgeted in CPU seconds a simulated us, gain levels of 18 us aligned to the
-       chopper, CI time recorded.
+     - Run time budgeted in CPU seconds a simulated us, gain levels of 16 us aligned to the
+       chopper, the choppers' extraction with merged fingers, CI time recorded.
      - README run-time table; CI time
-     - Run. Gain 6.5 to 8.0 and wake 5.7 to 7.3 s a simulated us with eight runs on the 8 cores; 32 wakes and 12 gain runs take about 23 000 to 25 000 s, so CI takes over an hour on 8 cores and would take about four hours on 2. Not within the aim.
+     - Run. Wake 5.1 to 6.3 and gain 5.3 to 6.7 s a simulated us with eight runs on the 8 cores; the runs of one CI add up to about 22 000 s, so CI takes 52 minutes on 8 cores (commit 41b2ed2) and would take about three hours on 2. Not within the aim.

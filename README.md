@@ -27,36 +27,36 @@ drivers sit on a switched rail, so the IP draws under 1 µA when disabled.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone on 8 cores (commit e7c0553;
-the run of 4c6daa0, with the same circuits and benches, gave the same figures),
-from the schematic with all five drawn blocks extracted (`cap_array`, `chopper_in`,
-`chopper_fb`, and `ota` and `cmfb` with their fingers merged). Corners are tt (1.2 V, 27 C),
+Every figure below comes from one `bash .ci/run` in a clean clone on 8 cores (commit 41b2ed2),
+from the schematic with all five drawn blocks extracted (`cap_array`, and `chopper_in`,
+`chopper_fb`, `ota` and `cmfb` with their fingers merged). Corners are tt (1.2 V, 27 C),
 ss_hot (1.08 V, 110 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 110 C); rows with mismatch
 use 4 fixed-seed samples, the OTA offset rows 8.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Full-scale error, tt | ≤ 2 % | 0.030 to 0.051 % | met |
-| Full-scale error, every corner | ≤ 2 % | 0.030 to 0.150 % | met |
-| Closed-loop gain | 19.6 to 20.4 V/V | 19.960 to 20.018 V/V | met |
-| Residual offset | ±20 µV | −3.9 to 3.3 µV | met |
-| Ripple at the chopping frequency | ≤ 20 mV pp | 5.7 to 12.5 mV pp | met |
+| Full-scale error, tt | ≤ 2 % | 0.032 to 0.053 % | met |
+| Full-scale error, every corner | ≤ 2 % | 0.032 to 0.163 % | met |
+| Closed-loop gain | 19.6 to 20.4 V/V | 19.945 to 20.017 V/V | met |
+| Residual offset | ±20 µV | −3.8 to 2.9 µV | met |
+| Ripple at the chopping frequency | ≤ 20 mV pp | 5.0 to 13.7 mV pp | met |
 | Settling to 0.1 % with calibration | ≤ 40 µs | 16.4 to 20.6 µs | met |
 | Input-referred noise, ss_hot | ≤ 40 nV/√Hz | 23.7 nV/√Hz (estimate from .noise) | met |
-| Power, tt | ≤ 200 µW | 120.2 µW | met |
+| Power, tt | ≤ 200 µW | 120.1 µW | met |
 | Standby current, ff_hot | ≤ 1 µA | 0.54 µA | met |
 | Ready after calibration | ≥ 0 µs | 18.11 to 18.14 µs | met |
-| Gain change over the trim codes | ≤ 0.1 % | 0.002 to 0.011 % | met |
+| Gain change over the trim codes | ≤ 0.1 % | 0.002 to 0.010 % | met |
 | Phase margin, signal loop | ≥ 45° | 93.3 to 96.4° | met |
 | Phase margin, common-mode loops | ≥ 45° | 90.0 to 135.4° | met |
 | Start-up | ≤ 10 µs | 1.09 to 2.36 µs | met |
 | Model, logic bench, reset test, flow | | not built yet | pending |
-| Ready after settling (own row) | ≥ 0 µs | 9.12 to 13.13 µs | met |
-| Zero-input wake after a full-scale wake, offset and ripple (own rows, tt) | ±20 µV, ≤ 20 mV | 0.16 µV, 1.65 mV pp | met |
+| Ready after settling (own row) | ≥ 0 µs | 9.12 to 13.14 µs | met |
+| Zero-input wake after a full-scale wake, offset and ripple (own rows, tt) | ±20 µV, ≤ 20 mV | −0.01 µV, 1.67 mV pp | met |
 | Feedback chopper Ron·Cfb (own row) | ≤ 25 ns | 0.35 to 11.9 ns | met |
 | Output hold Ron (own row) | ≤ 2 kΩ | 68 to 1752 Ω | met |
 | Hold open before the new feedback phase (own row) | ≥ 0 ns | 6.1 to 9.5 ns | met |
 | vdd_sw drop at the logic's peak current (own row) | ≤ 30 mV | 15.5 to 25.0 mV | met |
+| Power-up: ten flip-flops forced into harmful states, all cleared by `en_late` (own rows, tt) | ≥ 1 | 1, 1 | met |
 | Closed-loop bandwidth (reported) | | 197 to 282 kHz | |
 | OTA offset at code 32 (reported, 8 samples at tt) | | −0.68 to 0.37 mV | |
 | OTA offset at the best code (reported, 8 samples at tt) | | −58 to 62 µV | |
@@ -66,9 +66,10 @@ Each drawn block (`cap_array`, `chopper_in`, `chopper_fb`, `ota`, `cmfb`) ends S
 own configuration: the kit's DRC and LVS, and one row on its extraction. The planted layout
 fault (no substrate tie in the switch blocks) and the planted Miller-capacitor fault are caught.
 The IP's own configuration ends SIGNOFF OPEN: every row that is built is met, and the model, the
-logic's bench and its flow are not built yet. The gate-level power-up bench (`benches/powerup.sp`)
-still stops on 'timestep too small' and no row reads it (`signoff/pending`). Only SIGNOFF PASS is
-signed off.
+logic's bench and its flow are not built yet. The gate-level power-up wake (`benches/powerup.sp`)
+still stops on 'timestep too small' at the first clock edge after `en_late` rises, so no row reads
+it (`signoff/pending`); its circuit until `en_late` has risen (`benches/powerup_reset.sp`) shows
+the forced flip-flops cleared. Only SIGNOFF PASS is signed off.
 
 ## Run time
 
@@ -76,33 +77,37 @@ Whole-IP benches run with gear integration at reltol 1e-3. Against reltol 1e-4 t
 the time points and moved the figures by at most 0.49 µV of offset, 0.09 mV of ripple and
 0.017 V/V of gain at tt and ss_cold (wake and gain benches, `signoff sim`), each under a tenth
 of its margin. The block benches of the comparator and the power switch set reltol 1e-4 for
-themselves. ngspice's own trtol stays at the value it forces for XSPICE decks
-(`doc/failures.rst`, 'Bench run time').
+themselves. ngspice's own trtol stays at 1, the value it forces for XSPICE decks. Looser
+time-step control (xtrtol, chgtol) would cut a fifth to a half of the time, but then some runs
+stop on NaN: the kit's OSDI models have no voltage limiting, a large step sends a Newton iterate
+far off, and ngspice retries the step from that iterate (`doc/failures.rst`, 'Bench run time'
+and 'Stops on NaN').
 
-Time of one run of each bench in the CI run of commit 4c6daa0 (the same circuits and benches
-as e7c0553, with nothing else on the machine), where eight runs share the 8 cores (one ngspice
-thread a run), taken from the run folders' file times:
+Time of one run of each bench in the CI run of commit 41b2ed2, where eight runs share the 8
+cores (one ngspice thread a run), taken from the run folders' file times:
 
 | Bench | Simulated | s at tt | s at ss_cold | s a simulated µs | Runs in CI |
 |---|---|---|---|---|---|
-| `wake` | 72.5 µs | 478 | 522 | 5.8 to 8.8 | 32 |
-| `gain` | 98.6 µs | 648 | 644 | 6.2 to 7.4 | 12 |
-| `trim` | 3 × 53 µs | 515 | 492 | 2.6 to 3.8 | 4 |
-| `rewake` | 90.5 µs | 604 | | 6.7 | 1 |
+| `wake` | 72.5 µs | 405 to 452 | 367 to 392 | 5.1 to 6.3 | 32 |
+| `gain` | 88.6 µs | 502 to 507 | 514 to 535 | 5.3 to 6.7 | 12 |
+| `trim` | 3 × 53 µs | 356 | 332 | 1.8 to 2.5 | 4 |
+| `rewake` | 90.5 µs | 439 | | 4.9 | 1 |
+| `powerup_reset` | 2.15 µs | 55 | | 26 | 1 |
 | `standby` | 6 µs | | | 17 (ff_hot) | 1 |
-| `loop` | .ac | 24 | 72 | | 4 |
-| `ota_offset` | .op | 18 | | | 8 (tt) |
-| block benches with rows | | 0 to 131 | | | 16 |
+| `loop` | .ac | 13 | 16 | | 4 |
+| `ota_offset` | .op | 9 to 14 | | | 8 (tt) |
+| block benches with rows | | 0 to 88 | | | 16 |
 
-That CI run took 4110 s (68 minutes) on 8 cores, and the IP's sign-off 3939 s of it. The run of
-e7c0553, with a `make crossings` run beside it for 24 minutes, took 3719 s. Both are over the
-30-minute aim and over an hour. The runs add up to about 28 800 s, because the locked rows ask
-for 32 wakes and 12 gain runs of 70 to 100 µs each at 6 to 9 s a simulated µs, and the last
-600 s are the `rewake` run alone, which signoff starts after every locked row's runs. Earlier
-CI runs of nearly the same benches took 2444 to 3081 s on this machine, and a tt wake alone took
-360 s in one `signoff sim` run and 500 s in another with the same number of time points, so the
-machine's speed varies by a quarter or more from run to run. On a machine with 2 cores the run
-would take about four hours. Bringing CI well under an hour is still open.
+That CI run took 3122 s (52 minutes) on 8 cores, and the IP's sign-off 3006 s of it, over the
+30-minute aim. Its runs add up to about 22 000 s, against about 28 800 s in the run of 4c6daa0
+(4110 s): the gain bench's levels last 16 µs in place of 18 and its first level 9 µs past
+`ready` in place of 13 (88.6 µs in place of 98.6), and the two choppers are simulated with
+their fingers merged (32 and 16 devices become 8 each). A tt wake took 405 to 452 s against 478
+s then; this machine's speed varies by a quarter or more from run to run, so that comparison
+is rough. A wake record cut to 66.5 µs left seven ss_hot runs unsettled and was taken back
+(`doc/failures.rst`, 'Offset reading at reltol 1e-3'). The locked rows still ask for 32 wakes
+and 12 gain runs of 72.5 and 88.6 µs at 5 to 7 s a simulated µs. On a machine with 2 cores the
+run would take about three hours. Bringing CI to the 30-minute aim is still open.
 
 ## Ports
 
@@ -146,8 +151,8 @@ that the corners leave out, writing `doc/crossings.rst`.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block; `cap_array.spice` is generated by `gen_cap_array.py` |
 | `rtl/` | the controller `cupchop_ctrl.sv` and its d_cosim wrapper |
-| `layout/` | `draw_core.py` and `draw_ota.py` (klayout.db with IHP's PCells), `check_rules.py`, and `merge_fingers.py`, which merges the fingers of the ota's and cmfb's extraction (`make extracted`) |
-| `benches/` | ngspice decks, their post scripts, and block benches under `blocks/`; `rail_steps_*.spice`, the whole-IP benches' step limit while `vdd_sw` ramps, are generated by `gen_rail_steps.py` |
+| `layout/` | `draw_core.py` and `draw_ota.py` (klayout.db with IHP's PCells), `check_rules.py`, and `merge_fingers.py`, which merges the fingers in the extraction of `chopper_in`, `chopper_fb`, `ota` and `cmfb` (`make extracted`) |
+| `benches/` | ngspice decks, their post scripts, and block benches under `blocks/`; `rail_steps_*.spice`, the whole-IP benches' step limit while `vdd_sw` ramps, are generated by `gen_rail_steps.py`; `powerup_circuit.spice` is the circuit that `powerup.sp` and `powerup_reset.sp` share |
 | `cupchop/` | raw-file reader and the measurements behind the post scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `scripts/` | gate-level synthesis of the controller, crossing runs, plots |
