@@ -263,8 +263,9 @@ node voltages that an evaluation reads whenever one lies beyond 20 V or a result
 
 The kit's PSP103 and r3_cmc models have no voltage limiting (no ``$limit`` in their Verilog-A),
 so a Newton step taken across a regenerating latch or a chain of gates can send nodes to tens
-or hundreds of volts. In the tt wake with chgtol 1e-13 one iterate at 18.42 us, 6.8 ns after a
-chopper edge, put driver gates at -205 V and ``vdd_sw`` at 44 V, and the next held NaN. ngspice
+or hundreds of volts. In the tt wake with chgtol 1e-13 the iterates of one step at 18.42 us,
+6.8 ns after a chopper edge, put driver gates at -205 V and then ``vdd_sw`` at 44 V, and a
+later one held NaN. ngspice
 45 then retries the step from that solution: an OSDI device reads its voltages from the last
 iterate (``CKTrhsOld``, passed as ``prev_solve``), where the built-in models predict from the
 accepted states, and nothing restores that vector after a rejected step (as read in ngspice's

@@ -99,7 +99,8 @@ cores (one ngspice thread a run), taken from the run folders' file times:
 | block benches with rows | | 0 to 88 | | | 16 |
 
 That CI run took 3122 s (52 minutes) on 8 cores, and the IP's sign-off 3006 s of it, over the
-30-minute aim. Its runs add up to about 22 000 s, against about 28 800 s in the run of 4c6daa0
+30-minute aim. The last clean-clone CI run, on commit d881e30 (this README and the documents
+on top of 41b2ed2), gave the same figures in 2963 s (49 minutes). Its runs add up to about 22 000 s, against about 28 800 s in the run of 4c6daa0
 (4110 s): the gain bench's levels last 16 µs in place of 18 and its first level 9 µs past
 `ready` in place of 13 (88.6 µs in place of 98.6), and the two choppers are simulated with
 their fingers merged (32 and 16 devices become 8 each). A tt wake took 405 to 452 s against 478
