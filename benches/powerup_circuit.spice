@@ -2,8 +2,8 @@
 * gate-level controller (scripts/synth_ctrl.sh), power switch, pin buffers and core at the
 * corner under test, with bench switches that hold ten flip-flops in harmful states until
 * 2.065 us. The decks set vcm, vin and half.
-* The d_cosim benches get trtol 1 from ngspice's XSPICE rule; this deck has no XSPICE device, so it
-* asks for the same time-step control (doc/failures.rst, 'Stops on NaN').
+* The d_cosim benches get trtol 1 from ngspice's XSPICE rule; the power-up decks have no XSPICE
+* device, so this circuit asks for the same time-step control (doc/failures.rst, 'Stops on NaN').
 .option trtol=1
 .include circuits/core.spice
 * no step over 4 ns while vdd_sw ramps (benches/gen_rail_steps.py)
