@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/cupchop.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl gates netlists wake gain test signoff clean
+.PHONY: all setup rtl gates netlists wake gain model-records test signoff clean
 
 all: rtl gates netlists layout extracted
 
@@ -38,6 +38,13 @@ wake: setup all
 
 gain: setup all
 	signoff sim $(CONFIG) gain --corner $(CORNER) --at vcm=0.6
+
+# the model's long records, from its parameters at the typical corner
+MODEL_RUN := build/signoff/cupchop.sim.model/spec/model/tt
+model-records: setup all
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) model/records.py $(MODEL_RUN)/parameters.json --json build/model_records.json \
+	  --plot doc/plots/model_records.png
 
 test: setup all layout-rules
 	$(PYTHON) -m pytest -q tests

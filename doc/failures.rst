@@ -314,3 +314,20 @@ the hold's own closing edge, which put ``o2`` and the pins through a fast charge
 closing stages are now weak, so it closes over 1 to 2 ns. The wake then read 9.1 mV pp (tt,
 vcm 0.9 V) and 11.5 mV pp (ff_hot, vcm 0.3 V) (``signoff sim``, schematic). Against the 7 mV of
 the ripple budget these glitches are still the largest part.
+
+The model's chopper term
+------------------------
+
+The first model bench read a gain error of 0.23 % against the transistors at ss_hot, where
+the model predicted a chopper term of 0.17 %. That term took o2 as loaded by the Miller
+capacitor, so the dip at each chopper edge came out as 2 Cfb/(Cc + Cfb), a tenth of the output,
+recovering with (Cc + Cfb)/gm2, about 56 ns. During the blank, though, the output chopper is
+open and G2's gates float, so each gate follows o2 through Cc. Cc then carries almost no
+current, o2 sees Cfb and the gate capacitance, and the dip is about the whole output, as the
+edge plot shows (up to 0.55 V). G2 restores it with gm2 Cc/(Cc + C_g2) into that small load,
+about 6 ns.
+
+Fixed in the model by measuring G2's gate capacitance in the model bench and loading o2 with Cfb
+and Cc in series with the gate. The chopper term then falls below 1e-14 at every corner, and
+the gain error to 0.016 to 0.151 % (``signoff sim`` of the model bench at the four corners,
+extracted core).
