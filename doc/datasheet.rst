@@ -6,6 +6,60 @@ a telemetry ADC. It is a capacitively coupled chopper instrumentation amplifier 
 sg13_lv devices, and runs from 1.08 to 1.32 V between -20 and 110 C. Each time ``en`` rises it
 calibrates its first-stage offset, and it raises ``ready`` once its output has settled.
 
+Block diagram
+-------------
+
+::
+
+   inp ─50Ω─┐                                    ┌────────── CH_FB ◄──────────────┐ o2p/o2n
+   inn ─50Ω─┤ CH_IN ── Cin 10p ──┬─ vg ─┬─ Cfb 0.5p                               │
+            │                    │      │                                         │
+            │           rhigh 1M + vg_rst to vcmi                                 │
+            │                    └─► G1 folded cascode ─► CH_OUT ─► G2 PMOS CS ───┴─► HOLD ─► outp/outn
+            │                        ▲  ▲  │ o1p/o1n (o1_rst)  (blank)  ▲ Cc, CMFB2   (blank)
+            │          trim DAC (6b) ┘  │  └─► StrongARM ─► cmp ─┐
+            │                      CMFB1│                        │
+   clk, en ─┴─► cupchop_ctrl ◄──────────────────────────────────┘
+                chop, blank ─► clock_driver ─► CH_IN, CH_FB, CH_OUT, HOLD gates
+   en ─► power_switch: header to vdd_sw, en_late, always-on last stages, isolated ready and trim
+   iref 5 µA ─► bias ─► every block
+
+Ports
+-----
+
+==============  =========  ====================================================================
+Port            Direction  Description
+==============  =========  ====================================================================
+vdd, vss        supply     1.08 to 1.32 V
+inp, inn        in         shunt voltage, ±25 mV differential at 0.3 to 0.9 V common mode
+outp, outn      out        20 x (inp - inn) around vdd/2, into 2 pF a side, held for the blank
+                           after each chopper edge
+iref            in         5 uA sunk into the IP, off in standby
+clk             in         8 MHz
+en              in         asynchronous enable, which also switches the logic's supply
+ready           out        high once calibrated and settled, 0 while ``en`` is low
+trim0 to trim5  out        calibrated code, valid while ``ready`` is high, 0 while disabled
+==============  =========  ====================================================================
+
+Operating conditions
+--------------------
+
+=====================  ===============================  =========================================
+Condition              Range                            Corner that covers its end
+=====================  ===============================  =========================================
+Supply                 1.08 to 1.32 V                   ss_hot and ss_cold at 1.08, ff_hot at 1.32
+Temperature            -20 to 110 C                     ss_cold at -20, ss_hot and ff_hot at 110
+Input, differential    ±25 mV through 50 ohm a side     every whole-IP bench
+Input common mode      0.3 to 0.9 V                     gain at 0.3, 0.6 and 0.9, wake at 0.3 and 0.9
+Load                   2 pF a side                      every whole-IP bench
+Clock                  8 MHz                            every whole-IP bench
+Reference current      5 uA                             every whole-IP bench
+=====================  ===============================  =========================================
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 110 C), ss_cold (1.08 V, -20 C) and ff_hot
+(1.32 V, 110 C), with the kit's worst-case (slow) or best-case (fast) resistor, capacitor and
+bipolar corners.
+
 Design
 ------
 
@@ -131,6 +185,111 @@ to 2.9 uV (8.1 uV on that previous revision). The nominal runs agree with the es
 worst mismatch samples, at ff_hot, read up to four times more, and that term has not been
 found yet. At this level the transient tolerance matters as well: with reltol 1e-3 the offset moved
 by 0.03 to 0.49 uV against reltol 1e-4 at tt and ss_cold.
+
+Model
+-----
+
+``model/cupchop_model.py`` is a behavioural model of the IP, written as its equations. Its
+parameters come from block simulations that the model bench (``model/model_bench.py``) runs at
+each corner on the same netlists as the whole-IP benches, the drawn blocks extracted. The
+figures below are from ``signoff sim`` of the model bench at each corner on this revision.
+
+================  ========================================  ============  ============  ============  ============
+Figure            Source                                    tt            ss_hot        ss_cold       ff_hot
+================  ========================================  ============  ============  ============  ============
+Cu                drawn array, Cin couplings over 20 units  501.4 fF      551.2 fF      551.0 fF      451.8 fF
+C_vg, parasitic   drawn array to ground, and G1's input     1.91 pF       1.73 pF       2.07 pF       1.41 pF
+gm1               G1 deck, o1 shorted, 1 kHz                288 uS        225 uS        335 uS        220 uS
+G1 gain           G1 deck, 1 Hz                             64.3 dB       58.2 dB       64.4 dB       60.2 dB
+C_o1              G1 deck, test current at 1 MHz            43.0 fF       47.7 fF       43.4 fF       44.0 fF
+trim step         G1 deck, codes 32 and 33                  132.1 uV      174.6 uV      104.7 uV      204.8 uV
+G1 noise          G1 deck, .noise, 490 to 510 kHz           15.4 nV/rtHz  19.7 nV/rtHz  13.1 nV/rtHz  19.9 nV/rtHz
+gm2               G2 deck, outputs shorted, 1 kHz           192 uS        157 uS        207 uS        168 uS
+G2 gain           G2 deck, DC slope into 2.5 pF             32.6 dB       31.9 dB       32.4 dB       32.6 dB
+G2 gain at 0.5 V  G2 deck, share of the peak slope          91.0 %        84.8 %        87.9 %        92.7 %
+C_g2              G2 deck, gate capacitance less Cc         609 fF        574 fF        606 fF        603 fF
+Cc                cap deck, stage2's Miller size            8.01 pF       8.81 pF       8.80 pF       7.21 pF
+loop gain T       model, full scale                         2068          960           2019          1389
+bandwidth         model                                     230 kHz       168 kHz       244 kHz       201 kHz
+settling          model, from en                            16.1 us       17.9 us       15.9 us       16.8 us
+noise             model, at the shunt                       19.2 nV/rtHz  23.8 nV/rtHz  16.3 nV/rtHz  24.1 nV/rtHz
+gain              model, +25 mV                             19.988 V/V    19.977 V/V    19.988 V/V    19.983 V/V
+gain              transistors, +25 mV                       19.992 V/V    19.990 V/V    20.019 V/V    19.971 V/V
+gain error        model against transistors                 0.016 %       0.063 %       0.151 %       0.061 %
+================  ========================================  ============  ============  ============  ============
+
+The cross couplings of the drawn array are 7.9 fF (the other side's input plate) and 0.35 fF
+(the other side's feedback plate) onto each virtual ground, at every corner.
+
+The gain is the ratio of the unit counts, less the cross couplings, through the finite loop
+gain of the chopped loop:
+
+* G = (Cin/Cfb) / (1 + 1/T) x (1 - e_chop), with Cin = 20 Cu - C_x,in and Cfb = Cu - C_x,fb.
+* T = beta x A1 x A2, with beta = Cfb/C_vg,total.
+* A1 = gm1 / (g_o1 + 2 fchop C_o1), since the o1 reset after each chopper edge discharges C_o1
+  twice a period and acts as a resistor of 1/(2 fchop C_o1).
+* A2 is G2's gain, reduced with the output as a parabola through its value at 0.5 V.
+* e_chop is what is left of the o2 dip when the hold closes, (2 Cfb/C_o2) x
+  exp(-250 ns/tau_o2), averaged over the half period with the closed-loop time constant. With the
+  output chopper open, G2's gate follows o2 through Cc, so o2 carries only Cfb and Cc in series
+  with C_g2, and tau_o2 is about 6 ns. The term is below 1e-14 at every corner.
+
+Because Cin and Cfb come from the unit counts of ``circuits/gen_cap_array.py`` and the unit
+read off the drawn input plates, a unit count that differs between the schematic and the drawn
+array moves the model's gain and not the transistors'. The planted fault ``cfb_unit_count``
+(two feedback units a side in the generator) reads a model gain of 9.99 V/V against 19.99 V/V
+(``signoff sim`` of the model bench at tt on a patched copy).
+
+The other figures follow the same parameters:
+
+* Offset. G2's offset Vos2 on the switched o1 capacitance asks G1 for 2 fchop C_o1 Vos2, which is
+  2 fchop C_o1 Vos2/gm1 x C_vg,total/Cin at the shunt. The input chopper's charge mismatch left
+  after the blank adds dQ/Cin x exp(-250 ns/tau_in) x tau_in/(T/2).
+* Ripple. The residual G1 offset Vres after the SAR, chopped by CH_OUT, ramps the Miller
+  integrator by gm1 x Vres x (T/2 - 250 ns)/Cc in each half period, flat through the blank.
+* Noise. G1's input-referred density times C_vg,total/Cin, with the two 50 ohm source resistors.
+* Settling. Release of the resets 91 clock cycles after ``en``, then ln(1000) closed-loop time
+  constants of the bandwidth beta x gm1/(2 pi Cc).
+
+The model bench then runs the whole IP as transistors at +25 mV, exactly as the gain bench does
+up to 29.6 us, and takes the gain from the mean output over the last two whole chopper periods.
+Note that a single level does not separate offset from gain: the offset row's 20 uV would be
+0.08 % of full scale.
+
+Calibration logic
+-----------------
+
+``rtl/cupchop_ctrl.sv`` is the wake sequencer, the SAR, the chopper divider and the blank
+generator, all clocked by ``clk`` gated with ``en``. ``en`` low resets every flip-flop at once,
+and a two-flop synchroniser times the release of that reset to ``clk``. The whole-IP benches
+co-simulate it in ngspice through d_cosim and Verilator, and the standby and power-up benches
+use its gate-level netlist on the kit's standard cells (``scripts/synth_ctrl.sh``).
+
+``rtl/tb/cupchop_ctrl_tb.sv`` is a self-checking Verilator testbench around a behavioural G1 and
+comparator: the comparator, clocked by ``cmp_clk``, reads the sign of the offset less (trim -
+32) trim steps. A reference model counts gated clock edges from ``en`` and gives every output at
+every edge, so the testbench compares all ten outputs at every falling clock edge. It covers:
+
+* every trim code from 0 to 63, and offsets beyond each end of the range, which must give 0 and
+  63;
+* ``ready`` at exactly 237 clock edges after ``en``, never before the SAR ends, and a trim that
+  does not change after the SAR;
+* the blank, reset and comparator-clock windows of the sequence, six comparator clocks a wake;
+* ``en`` dropped after every number of edges from 0 to 245, with ``clk`` low and with ``clk``
+  high, each followed by a check that every output is at its reset value at once and a full wake;
+* 300 toggles of ``en`` with high and low times of 1 to 100 cycles off the clock edges, during
+  which ``ready`` must stay low, and a full wake after them.
+
+``rtl/tb/cupchop_ctrl_reset_tb.sv`` runs in Icarus Verilog, where every register starts
+unknown, and counts unknown output bits one nanosecond after every clock edge, from ``en``
+low through a wake and back. ``sh rtl/tb/run_logic.sh`` builds and runs both.
+
+``flow/run_flow.sh`` takes the controller through the kit's stock OpenROAD flow (platform
+ihp-sg13g2) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 125 ns
+clock and a 5 % derate, and times the routed layout with its extracted parasitics at each corner
+on its own. ``en`` is a false path, because it is asynchronous and only reaches the clock gate and
+the synchroniser. ``cmp`` is timed as a two-cycle path, since the SAR reads it two edges after
+the edge that clocks the comparator.
 
 Drawn blocks
 ------------

@@ -18,10 +18,15 @@ WAKES = 1000
 # at code 32 (8 samples at tt, -0.68 to 0.37 mV), G2's is the 2 mV three-sigma of the hand estimate.
 G1_OFFSET_SIGMA = 0.4e-3
 G2_OFFSET_SIGMA = 2e-3 / 3
+# Input chopper charge mismatch a side (a third of the hand estimate's 0.3 fC) and its
+# (Ron + 50 ohm) x Cin, the chopper_in row's worst over the corners
+INJECTION_SIGMA = 0.1e-15
+INPUT_TIME_CONSTANT = 35.5e-9
 # The SAR's comparator follows 4 clock cycles of G1 integrating its own offset onto o1.
 INTEGRATION = 4 / model.CLOCK
 # The ADC samples outside the blank and the 10 ns after it.
 SAMPLE_GUARD = 10e-9
+OFFSET_ROW = 20e-6
 SPECTRUM_SECONDS = 4e-3
 SPECTRUM_STEP = 12.5e-9
 
@@ -60,21 +65,30 @@ def duty_cycled(p, rng, wakes=WAKES):
     vin = rng.uniform(-model.FULL_SCALE, model.FULL_SCALE, wakes)
     g1_offset = rng.normal(0.0, G1_OFFSET_SIGMA, wakes)
     g2_offset = rng.normal(0.0, G2_OFFSET_SIGMA, wakes)
+    injection = rng.normal(0.0, INJECTION_SIGMA, wakes)
     phase = sample_phase(rng, wakes)
     noise_rms = model.noise_density(p) * np.sqrt(np.pi / 2 * model.closed_loop_bandwidth(p))
+    # A reading averaged over one chopper period loses the ripple, and its noise bandwidth
+    # shrinks to that of the 2 us average.
+    averaged_rms = model.noise_density(p) * np.sqrt(min(np.pi / 2 * model.closed_loop_bandwidth(p),
+                                                        1 / (2 * model.CHOP_PERIOD)))
 
     rows = []
     for k in range(wakes):
         code = sar_code(p, g1_offset[k], rng)
         residual = g1_offset[k] - (code - model.TRIM_RESET) * p.trim_step
         gain_part = (model.gain(p, vin[k]) / 20 - 1) * vin[k]
-        offset_part = model.g2_offset_term(p, g2_offset[k])
+        offset_part = (model.g2_offset_term(p, g2_offset[k])
+                       + model.injection_term(p, injection[k], INPUT_TIME_CONSTANT))
         ripple_part = model.ripple_wave(p, residual, phase[k]) / 20
         noise_part = rng.normal(0.0, noise_rms) * model.gain(p, vin[k]) / 20
-        rows.append((vin[k], code, residual, gain_part, offset_part, ripple_part, noise_part))
-    names = ("vin", "code", "residual", "gain", "offset", "ripple", "noise")
+        averaged_noise = rng.normal(0.0, averaged_rms) * model.gain(p, vin[k]) / 20
+        rows.append((vin[k], code, residual, gain_part, offset_part, ripple_part, noise_part,
+                     averaged_noise))
+    names = ("vin", "code", "residual", "gain", "offset", "ripple", "noise", "averaged_noise")
     table = {name: np.array([row[i] for row in rows]) for i, name in enumerate(names)}
     table["error"] = table["gain"] + table["offset"] + table["ripple"] + table["noise"]
+    table["averaged_error"] = table["gain"] + table["offset"] + table["averaged_noise"]
     return table
 
 
@@ -115,6 +129,11 @@ def report(p, table, lin, spectrum, tones):
         "error_p99_uv": float(np.percentile(np.abs(error_uv), 99)),
         **{f"{name}_worst_uv": float(np.abs(values).max()) for name, values in parts.items()},
         **{f"{name}_sigma_uv": float(values.std()) for name, values in parts.items()},
+        "averaged_error_sigma_uv": float(table["averaged_error"].std() * 1e6),
+        "averaged_error_worst_uv": float(np.abs(table["averaged_error"]).max() * 1e6),
+        # readings whose error beside the gain's lies outside the offset row's 20 uV
+        "single_beyond_20uv": int(np.sum(np.abs(table["error"] - table["gain"]) > OFFSET_ROW)),
+        "averaged_beyond_20uv": int(np.sum(np.abs(table["averaged_error"] - table["gain"]) > OFFSET_ROW)),
         "residual_worst_uv": float(np.abs(table["residual"]).max() * 1e6),
         "codes_at_end": int(np.sum((codes == 0) | (codes == 2 ** model.SAR_BITS - 1))),
         "inl_worst_pct_fs": float(np.abs(lin[2]).max()),

@@ -82,6 +82,14 @@ def test_g2_term_by_hand(ideal):
     assert model.g2_offset_term(p, -1e-3) == pytest.approx(-1.05e-6)
 
 
+def test_injection_by_hand(ideal):
+    # 1 fC on 10 pF is 100 uV; 250 ns over a 125 ns time constant leaves e^-2 of it, averaged
+    # over 125 ns of a 1 us half period
+    expected = 100e-6 * np.exp(-2) * 0.125
+    assert model.injection_term(ideal, 1e-15, 125e-9) == pytest.approx(expected)
+    assert model.injection_term(ideal, -1e-15, 125e-9) == pytest.approx(-expected)
+
+
 def test_settling_by_hand(ideal):
     tau = 1 / (2 * np.pi * model.closed_loop_bandwidth(ideal))
     assert model.release_time() == pytest.approx(91 / 8e6)
