@@ -115,45 +115,79 @@ Ready          -       ``ready`` high, 29.5 us after ``en``
 Sampling the output
 -------------------
 
-The pins carry 20 x (inp - inn) around vdd/2. They hold for the blank after every chopper edge
-(every 1 us) and reconnect to ``o2`` about 8 ns after it ends, so the ADC should sample at least
-10 ns after the end of a blank, or anywhere in the second half of a chopper half-period. The
-ripple figures below include every glitch at the hold's edges, the largest of which last under
-1 ns.
+The pins carry 20 x (inp - inn) around vdd/2. They hold for the 250 ns blank after every
+chopper edge (every 1 us) and reconnect to ``o2`` about 8 ns after it ends, so the ADC should
+sample at least 10 ns after the end of a blank, or anywhere in the second half of a chopper
+half-period. The ripple figures below include every glitch at the hold's edges, the largest of
+which last under 1 ns.
+
+The output carries a triangle at 500 kHz from the G1 offset that calibration leaves, 5.0 to
+13.7 mV pp at the worst corner and sample (``ripple`` row), or 0.25 to 0.69 mV at the input.
+A reading that must hold the offset row's 20 uV should be the mean of samples spread evenly
+over whole chopper periods (2 us), or of two samples 1 us apart: the triangle changes sign
+every half period and has no mean. The model's records below put a single sample at a random
+phase up to 121 uV off at the input, and a reading averaged over one period 41.5 uV off at
+worst, mostly from noise.
+
+The 2 pF a side of the benches is a static load. An ADC that resets its sampling capacitor and
+reconnects it for each acquisition disturbs the output for about the loop's time constant; the
+fourth design review measured full-scale samples 2.8 to 4.0 mV off the static-load output in a
+tt run with the capacitors reset to vdd/2 and reconnected for 1 us every 4.1 us. The
+acquisition time to 0.1 % of full scale is not characterised yet (R4-12). A hand estimate,
+ln(1000) closed-loop time constants with the model's bandwidth of 168 kHz at ss_hot, gives
+about 6.5 us.
 
 Characteristics
 ---------------
 
-Figures are from one clean-clone CI run (``bash .ci/run``, commit 41b2ed2): the whole IP as
-transistors, with all five drawn blocks extracted (``cap_array``, and ``chopper_in``,
-``chopper_fb``, ``ota`` and ``cmfb`` with their fingers merged) and the other blocks as
-schematics, at four corners, with 4 fixed-seed mismatch samples where the specification asks
-for them.
+Every figure in this table is from one clean-clone CI run (``bash .ci/run``, RUN_NAME): the
+IP's sign-off, ``signoff run signoff/cupchop.toml``, with the five drawn blocks simulated from
+their extraction (``cap_array``, and ``chopper_in``, ``chopper_fb``, ``ota`` and ``cmfb`` with
+their fingers merged) and the other blocks as schematics. Rows with mismatch use 4 fixed-seed
+samples (the OTA offset rows 8), and the whole-IP rows span vcm 0.3 and 0.9 V (wake) or 0.3,
+0.6 and 0.9 V (gain). "From" says what the bench simulates: "transistors" is the SPICE circuit
+with the controller co-simulated from its RTL, "gate-level logic" its synthesised netlist on the
+kit's cells, "model vs transistors" the model's gain against a whole-IP run at the same corner,
+"RTL" the controller's own testbenches, "routed layout" the controller through the stock flow,
+timed at its own slow and fast Liberty corners. A row's limit is the specification's; rows with
+no limit are reported. ``offset_stretch`` and ``noise_stretch`` are the specification's stretch
+goals, and ``noise_stretch`` is missed (23.7 against 20 nV/rtHz). The rows from
+``ready_settled`` down are the project's own.
 
-==========================================  =================  ==================================  ===========
-Row                                         Limit              Result                              Status
-==========================================  =================  ==================================  ===========
-Closed-loop gain, ±25 and ±2.5 mV           19.6 to 20.4 V/V   19.945 to 20.017 V/V                met
-Full-scale error                            ≤ 2 %              0.032 to 0.163 %                    met
-Residual offset after calibration           ±20 uV             -3.8 to 2.9 uV                      met
-Ripple, differential pp                     ≤ 20 mV            5.0 to 13.7 mV                      met
-Settling to 0.1 % from en                   ≤ 40 us            16.4 to 20.6 us                     met
-Ready after the end of calibration          ≥ 0 us             18.11 to 18.14 us                   met
-Ready after settling                        ≥ 0 us             9.1 to 13.1 us                      met
-Start-up (bias and common modes)            ≤ 10 us            1.09 to 2.36 us                     met
-Noise 1 to 10 kHz, ss_hot                   ≤ 40 nV/rtHz       23.7 nV/rtHz (.noise estimate)      met
-Power, tt                                   ≤ 200 uW           120.1 uW                            met
-Standby current, ff_hot, reference off      ≤ 1 uA             0.54 uA                             met
-Gain change over trim codes 0 to 63         ≤ 0.1 %            0.002 to 0.010 %                    met
-Phase margin, signal loop                   ≥ 45 deg           93.3 to 96.4 deg                    met
-Phase margin, common-mode and local loops   ≥ 45 deg           90.0 to 135.4 deg                   met
-Closed-loop bandwidth, choppers held        reported           197 to 282 kHz
-OTA offset at code 32, 8 samples, tt        reported           -0.68 to 0.37 mV
-OTA offset at the best code, 8 samples, tt  reported           -58 to 62 uV
-==========================================  =================  ==================================  ===========
+.. include:: characteristics.rst
 
-The largest offset, -3.8 uV, is at ff_hot, vcm 0.3 V, sample 1, and is within the row but
-above the hand estimate below.
+The gate-level power-up wake (``benches/powerup.sp``) is the one part not read yet: it stops on
+'timestep too small' at the first clock edge after ``en_late`` rises, so ``ready`` against the
+end of calibration from a forced start is open in ``signoff/pending``; the forced states and
+their reset by ``en_late`` are read by ``powerup_forced`` and ``powerup_reset``. The IP's
+sign-off in that run ended SIGNOFF_VERDICT.
+
+Power and standby
+-----------------
+
+The ``power`` row is 120.1 uW at tt (gain bench, vcm 0.3, 0.6 and 0.9 V): the mean current
+from ``vdd`` times vdd over the whole chopper periods after ``ready``, with the bench's
+reference current on its own supply. It counts the analog blocks, the switch drivers, the
+comparator, the power switch and the pin buffers as transistors, but not the controller, which
+runs in d_cosim and draws nothing there. The fourth design review puts the controller's 34
+flip-flops at 8 MHz near 9 uW from the kit's typical Liberty; its gate-level supply current at
+tt is not measured yet (R4-3, with its own 40 uW budget), so 120.1 uW is the analog part of
+the IP's power and not the whole of it.
+
+With ``en`` low the IP draws 0.54 uA from ``vdd`` at ff_hot (``standby`` row, 1.32 V, 110 C),
+with the reference off, the clock running, and the controller as its gate-level netlist on the
+kit's cells behind the power switch. ``iref`` must be off in standby: the IP does not switch it.
+
+OTA offset before and after calibration
+---------------------------------------
+
+The ``ota_offset`` bench holds G1 (the drawn ``ota`` and ``cmfb``, extracted) with its trim DAC
+in DC feedback and sweeps the trim code, at tt with 8 mismatch samples. At the reset code 32 the offsets are -0.68 to 0.37 mV
+(``ota_offset_before``); at the best code of each sample, the one that leaves the smallest
+offset, they are -58 to 62 uV (``ota_offset_after``), against the half-step of 66 uV at tt
+(trim step 132.1 uV, model bench). The code that the SAR finds with the comparator in a wake is
+not compared with that best code yet (R4-4 of the fourth design review); the wake bench reads
+codes 26 to 37 over its 8 tt runs.
 
 Residual offset against a hand estimate
 ---------------------------------------
@@ -179,12 +213,18 @@ the blank with the same sign at every edge. We estimate each term for a 3-sigma 
   16 pA / 290 uS = 0.06 uV.
 
 The sum is about 1 uV at 3 sigma. The nominal runs read within ±0.7 uV (``signoff sim`` runs
-of the wake bench without mismatch at tt, ss_cold, ss_hot and ff_hot, on the previous
-revision with ``ota`` and ``cmfb`` as schematics), and the mismatch runs of the offset row -3.8
-to 2.9 uV (8.1 uV on that previous revision). The nominal runs agree with the estimate; the
-worst mismatch samples, at ff_hot, read up to four times more, and that term has not been
-found yet. At this level the transient tolerance matters as well: with reltol 1e-3 the offset moved
-by 0.03 to 0.49 uV against reltol 1e-4 at tt and ss_cold.
+of the wake bench without mismatch at tt, ss_cold, ss_hot and ff_hot, on an earlier revision
+with ``ota`` and ``cmfb`` as schematics), and the mismatch runs of the offset row read -3.8 to
+2.9 uV in the CI run of the Characteristics table. The model's hand terms give at most 0.38 uV
+over its 1000 wakes (G2 term and injection, ``make model-records``). The nominal runs agree
+with the estimate; the worst mismatch samples, at ff_hot, read up to four times more. The
+fourth design review (R4-1) found a term of that size in the benches rather than in the
+circuit: the controller's clock bridge reads the bench's sine clock only at accepted time
+points, so the chopper half periods vary by -14.5 to +17.7 ns from 1000 ns, and a G1 residual
+of 50 to 100 uV then leaves 1 to 4 uV in the output mean, different from run to run. Until
+the benches give exact clock edges (R4-1, still open), the offset figures hold that artefact
+and cannot be set against the estimate below about 4 uV. With reltol 1e-3 the offset also
+moved by 0.03 to 0.49 uV against reltol 1e-4 at tt and ss_cold.
 
 Model
 -----
@@ -192,7 +232,7 @@ Model
 ``model/cupchop_model.py`` is a behavioural model of the IP, written as its equations. Its
 parameters come from block simulations that the model bench (``model/model_bench.py``) runs at
 each corner on the same netlists as the whole-IP benches, the drawn blocks extracted. The
-figures below are from ``signoff sim`` of the model bench at each corner on this revision.
+figures below are from the model bench in the CI run of the Characteristics table (RUN_NAME).
 
 ================  ========================================  ============  ============  ============  ============
 Figure            Source                                    tt            ss_hot        ss_cold       ff_hot
@@ -256,6 +296,58 @@ up to 29.6 us, and takes the gain from the mean output over the last two whole c
 Note that a single level does not separate offset from gain: the offset row's 20 uV would be
 0.08 % of full scale.
 
+Long records of the model
+-------------------------
+
+``make model-records`` runs the model bench at tt and then ``model/records.py`` on its
+parameters: records far longer than the transistor benches can run, all of them from the model
+and none from transistors. Its figures below are from that target on commit 3beb278 (seed
+20261225, 2 min 23 s on one core, the model bench included).
+
+* 1000 duty-cycled wakes (wake, calibrate, one reading, sleep), each with its own draw of the
+  input (uniform over ±25 mV), of G1's offset (sigma 0.4 mV, read off ``ota_offset_before``), of
+  G2's offset (sigma 0.67 mV) and of the input chopper's charge mismatch (sigma 0.1 fC). The
+  SAR runs bit by bit with G1's noise on every decision. The ADC samples once, at a random
+  phase outside the blank and the 10 ns after it.
+* The static transfer over ±25 mV in 101 points, against its end-point line.
+* A 4 ms awake record at 10 mV, with the chopper ripple of a quarter-step residual and the
+  loop-filtered noise, and its spectrum.
+
+===========================================================  =================
+Figure (input-referred)                                      tt, 1000 wakes
+===========================================================  =================
+reading error, one sample: mean, sigma                       0.9 uV, 31.5 uV
+reading error, one sample: worst, 99th percentile            121 uV, 83 uV
+of which gain (model gain 19.988 V/V): sigma, worst          8.0 uV, 14.4 uV
+of which offset (G2 term and injection): sigma, worst        0.12 uV, 0.38 uV
+of which ripple at the sampling instant: sigma, worst        29.2 uV, 99.2 uV
+of which noise: sigma, worst                                 11.5 uV, 37.5 uV
+reading averaged over one chopper period: sigma, worst       12.2 uV, 41.5 uV
+G1 offset left after the SAR, worst                          167 uV
+wakes whose code ended at 0 or 63                            0
+one-sample readings off by more than 20 uV besides gain      448 of 1000
+averaged readings off by more than 20 uV besides gain        38 of 1000
+integral nonlinearity over ±25 mV, worst                     0.00086 % of full scale
+noise density 1 to 10 kHz, from the spectrum                 19.1 nV/rtHz
+chopper tone at 500 kHz at the output                        0.28 mV rms
+===========================================================  =================
+
+.. image:: plots/model_records.png
+
+The reading-error histogram of the 1000 wakes, the deviation from the end-point line, and the
+output spectrum of the awake record (``make model-records``, model only).
+
+What the records show, failures too: a single sample at a random phase carries the chopper
+ripple of the residual G1 offset, and 448 of 1000 such readings are more than 20 uV off
+besides the gain error, up to 121 uV. The ripple is a triangle with no mean, so a reading
+averaged over whole chopper periods loses it: averaged over one period, 38 of 1000 are still
+more than 20 uV off, now from noise in the 250 kHz band of a 2 us average. The G1 residual
+reaches 167 uV, more than a trim step, where G1's noise turns an early SAR decision; with no
+redundancy the SAR cannot undo it, and the ripple grows with it. The records leave out what
+the model does not hold: the clock-edge artefact of the benches (R4-1 of the fourth design
+review), the ADC's reset and reconnection of its sampling capacitor (R4-12), 1/f noise, and
+any mismatch of the gain.
+
 Calibration logic
 -----------------
 
@@ -318,6 +410,14 @@ chopper_in    17.6 x 19.8          348          (Ron + 50 ohm) x 10 pF at most 4
 chopper_fb    13.5 x 13.8          187          Ron x 0.5 pF at most 25 ns: 11.9 ns
 ============  ===================  ===========  ============================================
 
+The five drawn blocks add up to 45 335 um2. The blocks that are not drawn are not counted, and
+the core's assembly and the wires between the blocks are not drawn yet (R4-6 of the fourth
+design review).
+
+The controller alone, through the stock flow (``flow/run_flow.sh``, ``flow`` bench of the CI
+run): 158 cells, 34 of them flip-flops, 2 918 um2 of cells in an 8 578 um2 core (34 %
+utilisation) on a die of 16 857 um2, about 130 um square, routed with no violation.
+
 .. image:: plots/core_layout.png
 
 The picture shows the five blocks side by side (cap_array and ota at scale, the choppers at 3x
@@ -326,18 +426,49 @@ and cmfb at 2x); it is drawn by ``make doc/plots/core_layout.png``.
 Plots
 -----
 
+Unless a caption says otherwise, each plot is drawn from the records and ``spec/values.csv`` of
+the CI run of the Characteristics table (RUN_NAME, extracted core), by
+``scripts/plot_benches.py`` (wake and gain) or ``scripts/plot_results.py`` (the others).
+
+.. image:: plots/wake.png
+
+The wake transient: the wake bench at tt, vcm 0.3 V, mismatch sample 1, from the supply ramp
+through calibration, ``ready``, the full-scale periods and the step to 0 mV.
+
+.. image:: plots/gain.png
+
+The gain bench at tt, vcm 0.6 V: +25, -25, +2.5 and -2.5 mV after the wake.
+
+.. image:: plots/gain_corners.png
+
+Gain error against 20 V/V (worst of full scale and 2.5 mV) and full-scale error after the wake,
+at each corner and input common mode (``gain`` and ``function`` rows).
+
+.. image:: plots/ripple.png
+
+The differential output over the last whole chopper period at +25 mV before the step to 0 mV,
+less its mean: the wake bench at tt, vcm 0.3 V, sample 1. The flat parts are the hold through
+each blank.
+
+.. image:: plots/noise.png
+
+The input-referred density of the noise bench (``.noise`` with the choppers held, ss_hot)
+beside the model's white density at ss_hot.
+
+.. image:: plots/offset.png
+
+The residual offset of every wake run of the ``offset`` row: 4 corners, vcm 0.3 and 0.9 V, 4
+mismatch samples, with the row's ±20 uV.
+
+.. image:: plots/model.png
+
+The model's gain against the transistors' at +25 mV at each corner (model bench).
+
 .. image:: plots/edge.png
 
 The output hold around the first chopper edge after ``ready`` at +25 mV, vcm 0.9 V, at tt and
 ss_cold. ``o2`` dips by up to 0.55 V while the feedback capacitors recharge and recovers within
 40 to 60 ns, while the pins hold. The records are the wake bench with ``o2`` saved and cut at
 34 us, from ``signoff sim`` runs of commit e7c0553 with all five drawn blocks extracted, drawn by
-``scripts/plot_benches.py --edge``.
-
-.. image:: plots/wake.png
-
-.. image:: plots/gain.png
-
-The wake plot is the wake bench at tt, vcm 0.3 V, mismatch sample 1, and the gain plot the gain
-bench at tt, vcm 0.6 V, both from the CI run above (extracted core), drawn by
-``scripts/plot_benches.py``.
+``scripts/plot_benches.py --edge``. No circuit has changed since; the two choppers were then
+simulated from their extraction with every finger a device, not merged.

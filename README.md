@@ -49,7 +49,12 @@ use 4 fixed-seed samples, the OTA offset rows 8.
 | Phase margin, signal loop | ≥ 45° | 93.3 to 96.4° | met |
 | Phase margin, common-mode loops | ≥ 45° | 90.0 to 135.4° | met |
 | Start-up | ≤ 10 µs | 1.09 to 2.36 µs | met |
-| Model, logic bench, reset test, flow | | not built yet | pending |
+| Model gain against the transistors, every corner | ≤ 0.5 % | 0.016, 0.063, 0.151, 0.061 % (tt, ss_hot, ss_cold, ff_hot) | met |
+| Logic bench failures (Verilator, tt) | 0 | 0 | met |
+| Unknown outputs after reset (Icarus, tt) | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 98.995 ns | met |
+| Worst hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.1244 ns | met |
+| Routing and DRC violations of the placed logic | 0 | 0 | met |
 | Ready after settling (own row) | ≥ 0 µs | 9.12 to 13.14 µs | met |
 | Zero-input wake after a full-scale wake, offset and ripple (own rows, tt) | ±20 µV, ≤ 20 mV | −0.01 µV, 1.67 mV pp | met |
 | Feedback chopper Ron·Cfb (own row) | ≤ 25 ns | 0.35 to 11.9 ns | met |
@@ -63,13 +68,22 @@ use 4 fixed-seed samples, the OTA offset rows 8.
 | Noise, stretch | ≤ 20 nV/√Hz | 23.7 nV/√Hz | missed (stretch) |
 
 Each drawn block (`cap_array`, `chopper_in`, `chopper_fb`, `ota`, `cmfb`) ends SIGNOFF PASS in its
-own configuration: the kit's DRC and LVS, and one row on its extraction. The planted layout
-fault (no substrate tie in the switch blocks) and the planted Miller-capacitor fault are caught.
-The IP's own configuration ends SIGNOFF OPEN: every row that is built is met, and the model, the
-logic's bench and its flow are not built yet. The gate-level power-up wake (`benches/powerup.sp`)
-still stops on 'timestep too small' at the first clock edge after `en_late` rises, so no row reads
-it (`signoff/pending`); its circuit until `en_late` has risen (`benches/powerup_reset.sp`) shows
-the forced flip-flops cleared. Only SIGNOFF PASS is signed off.
+own configuration: the kit's DRC and LVS, and one row on its extraction. Four planted faults
+are entries of the configurations, each a patch applied to a copy, and each is caught: no
+substrate tie in the switch blocks (layout, `chopper_in`, caught by the kit's DRC), a Miller
+capacitor off by a digit (circuit, caught by the `stability` row), two feedback units a side
+in the capacitor array's generator (circuit, caught by the `model` row) and a SAR that skips
+its last bit (logic, caught by `logic_bench`). The IP's own configuration ends VERDICT_LINE.
+The gate-level power-up wake (`benches/powerup.sp`) still stops on 'timestep too small' at the
+first clock edge after `en_late` rises, so no row reads it (`signoff/pending`); its circuit
+until `en_late` has risen (`benches/powerup_reset.sp`) shows the forced flip-flops cleared.
+Only SIGNOFF PASS is signed off.
+
+The model's long records (`make model-records`, model only, not part of CI) and the datasheet
+give the reading error over 1000 duty-cycled wakes: one sample at a random phase is up to
+121 µV off at the input, from the chopper ripple, and a reading averaged over one 2 µs chopper
+period up to 41.5 µV, from noise; `doc/datasheet.rst` has the whole table and the sampling
+rule that follows from it.
 
 ## Run time
 
