@@ -109,7 +109,7 @@ Reset settle   8       virtual grounds, G1 outputs and outputs at their levels
 SAR            48      six bits of 8 cycles: reset 2, integrate 4, compare 1, latch 1
 Release        2       virtual-ground reset first, then calibration and output reset
 Settle wait    144     choppers running
-Ready          -       ``ready`` high, 29.5 us after ``en``
+Ready          -       ``ready`` high, 29.5 to 29.7 us after ``en``
 =============  ======  ==========================================================
 
 Sampling the output
@@ -122,7 +122,7 @@ half-period. The ripple figures below include every glitch at the hold's edges, 
 which last under 1 ns.
 
 The output carries a triangle at 500 kHz from the G1 offset that calibration leaves, 5.0 to
-13.7 mV pp at the worst corner and sample (``ripple`` row), or 0.25 to 0.69 mV at the input.
+13.7 mV pp over the corners and samples (``ripple`` row), or 0.25 to 0.69 mV at the input.
 A reading that must hold the offset row's 20 uV should be the mean of samples spread evenly
 over whole chopper periods (2 us), or of two samples 1 us apart: the triangle changes sign
 every half period and has no mean. The model's records below put a single sample at a random
@@ -140,19 +140,20 @@ about 6.5 us.
 Characteristics
 ---------------
 
-Every figure in this table is from one clean-clone CI run (``bash .ci/run``, RUN_NAME): the
-IP's sign-off, ``signoff run signoff/cupchop.toml``, with the five drawn blocks simulated from
-their extraction (``cap_array``, and ``chopper_in``, ``chopper_fb``, ``ota`` and ``cmfb`` with
-their fingers merged) and the other blocks as schematics. Rows with mismatch use 4 fixed-seed
-samples (the OTA offset rows 8), and the whole-IP rows span vcm 0.3 and 0.9 V (wake) or 0.3,
-0.6 and 0.9 V (gain). "From" says what the bench simulates: "transistors" is the SPICE circuit
-with the controller co-simulated from its RTL, "gate-level logic" its synthesised netlist on the
-kit's cells, "model vs transistors" the model's gain against a whole-IP run at the same corner,
-"RTL" the controller's own testbenches, "routed layout" the controller through the stock flow,
-timed at its own slow and fast Liberty corners. A row's limit is the specification's; rows with
-no limit are reported. ``offset_stretch`` and ``noise_stretch`` are the specification's stretch
-goals, and ``noise_stretch`` is missed (23.7 against 20 nV/rtHz). The rows from
-``ready_settled`` down are the project's own.
+Every figure in this table is from one clean-clone CI run (``bash .ci/run``, commit 97fa936):
+the IP's sign-off, ``signoff run signoff/cupchop.toml``, with the five drawn blocks simulated
+from their extraction (``cap_array``, and ``chopper_in``, ``chopper_fb``, ``ota`` and ``cmfb``
+with their fingers merged) and the other blocks as schematics. Rows with mismatch use 4
+fixed-seed samples (the OTA offset rows 8), and the whole-IP rows span vcm 0.3 and 0.9 V (wake)
+or 0.3, 0.6 and 0.9 V (gain). "From" says what the bench simulates: "extracted + schematic" is a
+SPICE circuit that holds at least one drawn block, taken from its extraction, with every other
+block as its schematic and, in the whole-IP benches, the controller co-simulated from its RTL;
+"gates" is the controller as its synthesised netlist on the kit's cells; "model vs" the model's
+gain against a whole-IP run at the same corner; "RTL" the controller's own testbenches; "routed
+layout" the controller through the stock flow, timed at its own slow and fast Liberty corners. A
+row's limit is the specification's; rows with no limit are reported. ``offset_stretch`` and
+``noise_stretch`` are the specification's stretch goals, and ``noise_stretch`` is missed (23.7
+against 20 nV/rtHz). The rows from ``ready_settled`` down are the project's own.
 
 .. include:: characteristics.rst
 
@@ -160,7 +161,8 @@ The gate-level power-up wake (``benches/powerup.sp``) is the one part not read y
 'timestep too small' at the first clock edge after ``en_late`` rises, so ``ready`` against the
 end of calibration from a forced start is open in ``signoff/pending``; the forced states and
 their reset by ``en_late`` are read by ``powerup_forced`` and ``powerup_reset``. The IP's
-sign-off in that run ended SIGNOFF_VERDICT.
+sign-off in that run ended SIGNOFF PASS (the pending list holds only that part, which no row
+reads).
 
 Power and standby
 -----------------
@@ -176,25 +178,25 @@ the IP's power and not the whole of it.
 
 With ``en`` low the IP draws 0.54 uA from ``vdd`` at ff_hot (``standby`` row, 1.32 V, 110 C),
 with the reference off, the clock running, and the controller as its gate-level netlist on the
-kit's cells behind the power switch. ``iref`` must be off in standby: the IP does not switch it.
+kit's cells behind the power switch.
 
 OTA offset before and after calibration
 ---------------------------------------
 
 The ``ota_offset`` bench holds G1 (the drawn ``ota`` and ``cmfb``, extracted) with its trim DAC
-in DC feedback and sweeps the trim code, at tt with 8 mismatch samples. At the reset code 32 the offsets are -0.68 to 0.37 mV
-(``ota_offset_before``); at the best code of each sample, the one that leaves the smallest
-offset, they are -58 to 62 uV (``ota_offset_after``), against the half-step of 66 uV at tt
-(trim step 132.1 uV, model bench). The code that the SAR finds with the comparator in a wake is
-not compared with that best code yet (R4-4 of the fourth design review); the wake bench reads
-codes 26 to 37 over its 8 tt runs.
+in DC feedback and sweeps the trim code, at tt with 8 mismatch samples. At the reset code 32 the
+offsets are -0.68 to 0.37 mV (``ota_offset_before``); at the best code of each sample, the one
+that leaves the smallest offset, they are -58 to 62 uV (``ota_offset_after``), against the
+half-step of 66 uV at tt (trim step 132.1 uV, model bench). The code that the SAR finds with the
+comparator in a wake is not compared with that best code yet (R4-4 of the fourth design review);
+the wake bench reads codes 26 to 37 over its 8 tt runs (25 to 40 over all 32).
 
 Residual offset against a hand estimate
 ---------------------------------------
 
 Calibration leaves G1 with up to half a trim step of offset, but the choppers turn that into
 ripple, not offset. What reaches the output as a DC error is any charge that arrives outside
-the blank with the same sign at every edge. We estimate each term for a 3-sigma sample at tt:
+the blank with the same sign at every edge. Each term is estimated for a 3-sigma sample at tt:
 
 * G2's own offset, through the switched capacitance on o1. CH_OUT swaps about 100 fF on o1 at
   every edge, so G1 must deliver 2 x fchop x C_o1 x Vos2 on average. With Vos2 = 2 mV and gm1
@@ -232,7 +234,7 @@ Model
 ``model/cupchop_model.py`` is a behavioural model of the IP, written as its equations. Its
 parameters come from block simulations that the model bench (``model/model_bench.py``) runs at
 each corner on the same netlists as the whole-IP benches, the drawn blocks extracted. The
-figures below are from the model bench in the CI run of the Characteristics table (RUN_NAME).
+figures below are from the model bench in the CI run of the Characteristics table (commit 97fa936).
 
 ================  ========================================  ============  ============  ============  ============
 Figure            Source                                    tt            ss_hot        ss_cold       ff_hot
@@ -427,7 +429,7 @@ Plots
 -----
 
 Unless a caption says otherwise, each plot is drawn from the records and ``spec/values.csv`` of
-the CI run of the Characteristics table (RUN_NAME, extracted core), by
+the CI run of the Characteristics table (commit 97fa936, extracted core), by
 ``scripts/plot_benches.py`` (wake and gain) or ``scripts/plot_results.py`` (the others).
 
 .. image:: plots/wake.png
@@ -448,7 +450,10 @@ at each corner and input common mode (``gain`` and ``function`` rows).
 
 The differential output over the last whole chopper period at +25 mV before the step to 0 mV,
 less its mean: the wake bench at tt, vcm 0.3 V, sample 1. The flat parts are the hold through
-each blank.
+each blank. The spikes, about 0.2 ns wide and 0.2 to 0.4 ns after each chopper edge, come as
+the blank begins and the hold opens, and set most of the 8.0 mV peak-to-peak of this run; the
+step of about 1.3 mV that follows holds through the blank, and the ramp between the blanks is
+about 2.5 mV.
 
 .. image:: plots/noise.png
 

@@ -99,6 +99,24 @@ of the decks that ``signoff sim`` wrote, same seeds, drawn blocks extracted):
   controller's bridge sees each clock crossing only at the next time point, so the blank's
   length would vary by up to 40 ns in place of 20 ns.
 
+- KLU again, on the revision with the model (manual ngspice run of the tt, vcm 0.3 V, sample 1
+  wake deck that ``signoff sim`` wrote, ``.option klu`` added): 339 s of CPU against about 350 s
+  for each of the four Sparse runs of ``signoff sim ... wake --corner tt --samples 2`` beside
+  it, with the same figures to 0.0001 uV. The device models' evaluation, not the matrix, holds
+  the time, and KLU breaks ``.noise`` in this ngspice, so the benches keep Sparse.
+- The full-scale ripple periods taken in the four periods before ``ready``, a lever of the
+  fourth design review: in the same tt runs (sample 1 at vcm 0.3 V, sample 2 at 0.9 V) the
+  period peak-to-peak still falls after the release, from 15.1 and 16.7 mV at 20.4 us, and the
+  four periods before ``ready`` read 11.1 and 12.5 mV at worst against 8.0 and 7.7 mV for the
+  four after it, while the period means stay within 0.03 mV. The ripple row would read the
+  tail of the release, 38 and 62 % more than the settled ripple, so the wake keeps its
+  full-scale periods after ``ready``.
+
+- Where the time goes: ``perf`` on the first 100 s of the KLU trial's tt wake deck, with Sparse, put 64 % of the CPU in
+  psp103.osdi and 16 % in the maths library, against 17 % in ngspice itself. The time goes with
+  the MOSFET count times the Newton iterations, and 386 of the 552 MOSFETs of a whole-IP bench
+  are the switch drivers, the power switch with its isolation and the controller's pin buffers.
+
 The benches keep ngspice's trtol of 1 and its default chgtol.
 
 Operating point at ss_cold

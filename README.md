@@ -27,7 +27,7 @@ drivers sit on a switched rail, so the IP draws under 1 µA when disabled.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone on 8 cores (commit 41b2ed2),
+Every figure below comes from one `bash .ci/run` in a clean clone on 8 cores (commit 97fa936),
 from the schematic with all five drawn blocks extracted (`cap_array`, and `chopper_in`,
 `chopper_fb`, `ota` and `cmfb` with their fingers merged). Corners are tt (1.2 V, 27 C),
 ss_hot (1.08 V, 110 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 110 C); rows with mismatch
@@ -73,7 +73,8 @@ are entries of the configurations, each a patch applied to a copy, and each is c
 substrate tie in the switch blocks (layout, `chopper_in`, caught by the kit's DRC), a Miller
 capacitor off by a digit (circuit, caught by the `stability` row), two feedback units a side
 in the capacitor array's generator (circuit, caught by the `model` row) and a SAR that skips
-its last bit (logic, caught by `logic_bench`). The IP's own configuration ends VERDICT_LINE.
+its last bit (logic, caught by `logic_bench`). The IP's own configuration ends SIGNOFF PASS: every row is met, and the pending list holds only
+the gate-level power-up wake, a part that no row reads.
 The gate-level power-up wake (`benches/powerup.sp`) still stops on 'timestep too small' at the
 first clock edge after `en_late` rises, so no row reads it (`signoff/pending`); its circuit
 until `en_late` has risen (`benches/powerup_reset.sp`) shows the forced flip-flops cleared.
@@ -97,32 +98,46 @@ stop on NaN: the kit's OSDI models have no voltage limiting, a large step sends 
 far off, and ngspice retries the step from that iterate (`doc/failures.rst`, 'Bench run time'
 and 'Stops on NaN').
 
-Time of one run of each bench in the CI run of commit 41b2ed2, where eight runs share the 8
-cores (one ngspice thread a run), taken from the run folders' file times:
+Time of one run of each bench in the clean-clone CI run of commit 97fa936, where eight runs
+share the 8 cores (one ngspice thread a run), taken from the run folders' file times (from the
+command line's file to the end of the log):
 
-| Bench | Simulated | s at tt | s at ss_cold | s a simulated µs | Runs in CI |
-|---|---|---|---|---|---|
-| `wake` | 72.5 µs | 405 to 452 | 367 to 392 | 5.1 to 6.3 | 32 |
-| `gain` | 88.6 µs | 502 to 507 | 514 to 535 | 5.3 to 6.7 | 12 |
-| `trim` | 3 × 53 µs | 356 | 332 | 1.8 to 2.5 | 4 |
-| `rewake` | 90.5 µs | 439 | | 4.9 | 1 |
-| `powerup_reset` | 2.15 µs | 55 | | 26 | 1 |
-| `standby` | 6 µs | | | 17 (ff_hot) | 1 |
-| `loop` | .ac | 13 | 16 | | 4 |
-| `ota_offset` | .op | 9 to 14 | | | 8 (tt) |
-| block benches with rows | | 0 to 88 | | | 16 |
+| Bench | Simulated | s at tt | s, all corners | s a simulated µs | Runs in CI | s in all |
+|---|---|---|---|---|---|---|
+| `wake` | 72.5 µs | 333 to 362 | 316 to 402 | 4.4 to 5.5 | 32 | 11 146 |
+| `gain` | 88.6 µs | 408 to 416 | 390 to 481 | 4.4 to 5.4 | 12 | 5 042 |
+| `trim` | 3 × 53 µs | 324 | 274 to 374 | 1.7 to 2.4 | 4 | 1 285 |
+| `model` (block decks and a 29.6 µs whole-IP run) | | 141 | 131 to 142 | | 4 | 551 |
+| `rewake` | 90.5 µs | 359 | | 4.0 | 1 | 359 |
+| `blk_power_switch` | | 72 | 70 to 72 | | 4 | 285 |
+| `blk_clock_driver` | | 41 | 40 to 42 | | 4 | 164 |
+| `blk_out_hold` | | 29 | 29 to 32 | | 4 | 121 |
+| `standby` | 6 µs | | 93 (ff_hot) | 15.5 | 1 | 93 |
+| `ota_offset` | .op a code | 9 to 14 | | | 8 (tt) | 87 |
+| `flow` (ORFS, 2 threads) | | 78 | | | 1 | 78 |
+| `powerup_reset` | 2.15 µs | 57 | | 26.5 | 1 | 57 |
+| `loop` | .ac | 13 | 6 to 13 | | 4 | 41 |
+| `logic` (Verilator and Icarus) | | 15 | | | 1 | 15 |
+| `noise`, `blk_chopper_fb` | .noise, .op | | 0 to 3 | | 5 | 4 |
 
-That CI run took 3122 s (52 minutes) on 8 cores, and the IP's sign-off 3006 s of it, over the
-30-minute aim. The last clean-clone CI run, on commit d881e30 (this README and the documents
-on top of 41b2ed2), gave the same figures in 2963 s (49 minutes). Its runs add up to about 22 000 s, against about 28 800 s in the run of 4c6daa0
-(4110 s): the gain bench's levels last 16 µs in place of 18 and its first level 9 µs past
-`ready` in place of 13 (88.6 µs in place of 98.6), and the two choppers are simulated with
-their fingers merged (32 and 16 devices become 8 each). A tt wake took 405 to 452 s against 478
-s then; this machine's speed varies by a quarter or more from run to run, so that comparison
-is rough. A wake record cut to 66.5 µs left seven ss_hot runs unsettled and was taken back
-(`doc/failures.rst`, 'Offset reading at reltol 1e-3'). The locked rows still ask for 32 wakes
-and 12 gain runs of 72.5 and 88.6 µs at 5 to 7 s a simulated µs. On a machine with 2 cores the
-run would take about three hours. Bringing CI to the 30-minute aim is still open.
+The runs add up to about 19 300 s. The whole CI run took 2973 s (50 minutes) on 8 cores: the
+IP's sign-off 2638 s for its rows and 254 s for its three planted faults, and the builds, the
+five drawn blocks' own sign-offs and the tests the rest. That is over the 30-minute aim of the
+model's issue, and the cause is the whole-IP transient benches: the locked rows ask for 32
+wakes and 12 gain runs, 16 200 s of the 19 300, and each runs at 4.4 to 5.5 s a simulated µs.
+The device models' evaluation holds that time: a `perf` profile of the first 100 s of a tt
+wake (a manual ngspice run of the deck that `signoff sim` wrote) put 64 % of the CPU in the PSP model's library (psp103.osdi) and 16 % more in the maths
+library it calls, and KLU in place of Sparse left a tt wake at 339 against about 350 s. So the
+time goes with the MOSFET count times the Newton iterations, and 386 of a whole-IP bench's 552
+MOSFETs are the switch drivers (239), the power switch with its isolation (79) and the
+controller's pin buffers (68). About 70 % of the time points sit in the first nanoseconds after each
+chopper edge and at the end of each blank, and the record lengths follow from what the rows
+read: the wake's full-scale periods before `ready` read the release's tail (up to 62 % more
+ripple), and a wake record cut to 66.5 µs left seven ss_hot runs unsettled
+(`doc/failures.rst`, 'Bench run time' and 'Offset reading at reltol 1e-3'). On a machine with
+2 cores the run would take about three hours. Bringing CI to the 30-minute aim stays open with
+the fourth design review's run-time levers (exact clock edges, an earlier `ready`, fewer time
+points at the edges).
 
 ## Ports
 
