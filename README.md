@@ -73,12 +73,11 @@ are entries of the configurations, each a patch applied to a copy, and each is c
 substrate tie in the switch blocks (layout, `chopper_in`, caught by the kit's DRC), a Miller
 capacitor off by a digit (circuit, caught by the `stability` row), two feedback units a side
 in the capacitor array's generator (circuit, caught by the `model` row) and a SAR that skips
-its last bit (logic, caught by `logic_bench`). The IP's own configuration ends SIGNOFF PASS: every row is met, and the pending list holds only
-the gate-level power-up wake, a part that no row reads.
-The gate-level power-up wake (`benches/powerup.sp`) still stops on 'timestep too small' at the
-first clock edge after `en_late` rises, so no row reads it (`signoff/pending`); its circuit
-until `en_late` has risen (`benches/powerup_reset.sp`) shows the forced flip-flops cleared.
-Only SIGNOFF PASS is signed off.
+its last bit (logic, caught by `logic_bench`). The IP's own configuration ends SIGNOFF PASS:
+every row is met, and `signoff/pending` holds only a part that no row reads, the gate-level
+power-up wake (`benches/powerup.sp`), which still stops on 'timestep too small' at the first
+clock edge after `en_late` rises. Its circuit until `en_late` has risen
+(`benches/powerup_reset.sp`) shows the forced flip-flops cleared. Only SIGNOFF PASS is signed off.
 
 The model's long records (`make model-records`, model only, not part of CI) and the datasheet
 give the reading error over 1000 duty-cycled wakes: one sample at a random phase is up to
@@ -120,24 +119,26 @@ command line's file to the end of the log):
 | `logic` (Verilator and Icarus) | | 15 | | | 1 | 15 |
 | `noise`, `blk_chopper_fb` | .noise, .op | | 0 to 3 | | 5 | 4 |
 
-The runs add up to about 19 300 s. The whole CI run took 2973 s (50 minutes) on 8 cores: the
-IP's sign-off 2638 s for its rows and 254 s for its three planted faults, and the builds, the
-five drawn blocks' own sign-offs and the tests the rest. That is over the 30-minute aim of the
-model's issue, and the cause is the whole-IP transient benches: the locked rows ask for 32
-wakes and 12 gain runs, 16 200 s of the 19 300, and each runs at 4.4 to 5.5 s a simulated µs.
-The device models' evaluation holds that time: a `perf` profile of the first 100 s of a tt
-wake (a manual ngspice run of the deck that `signoff sim` wrote) put 64 % of the CPU in the PSP model's library (psp103.osdi) and 16 % more in the maths
-library it calls, and KLU in place of Sparse left a tt wake at 339 against about 350 s. So the
-time goes with the MOSFET count times the Newton iterations, and 386 of a whole-IP bench's 552
-MOSFETs are the switch drivers (239), the power switch with its isolation (79) and the
-controller's pin buffers (68). About 70 % of the time points sit in the first nanoseconds after each
-chopper edge and at the end of each blank, and the record lengths follow from what the rows
-read: the wake's full-scale periods before `ready` read the release's tail (up to 62 % more
-ripple), and a wake record cut to 66.5 µs left seven ss_hot runs unsettled
-(`doc/failures.rst`, 'Bench run time' and 'Offset reading at reltol 1e-3'). On a machine with
-2 cores the run would take about three hours. Bringing CI to the 30-minute aim stays open with
-the fourth design review's run-time levers (exact clock edges, an earlier `ready`, fewer time
-points at the edges).
+The runs add up to about 19 300 s. The last clean-clone CI run, of commit 97fa936, took 2973 s
+(50 minutes) on 8 cores; the commit after it changed only this README, the datasheet, its plots
+and the failures log. Of that time, the IP's sign-off took 2638 s for its rows and 254 s for its
+three planted faults, and the builds, the five drawn blocks' own sign-offs and the tests the
+rest. That is over the 30-minute aim, and the cause is the whole-IP transient benches: the
+locked rows ask for 32 wakes and 12 gain runs, 16 200 s of the 19 300, and each runs at 4.4 to
+5.5 s a simulated µs. The device models' evaluation holds that time: a `perf` profile of the
+first 100 s of a tt wake (a manual ngspice run of the deck that `signoff sim` wrote) put 64 % of
+the CPU in the PSP model's library (psp103.osdi) and 16 % more in the maths library it calls,
+and KLU in place of Sparse left a tt wake at 339 against about 350 s. So the time goes with the
+MOSFET count times the Newton iterations, and 386 of a whole-IP bench's 552 MOSFETs are the
+switch drivers (239), the power switch with its isolation (79) and the controller's pin buffers
+(68). About 70 % of the time points sit in the first nanoseconds after each chopper edge and at
+the end of each blank (the fourth design review's count on the CI's gain records), and the
+record lengths follow from what the rows read: the wake's full-scale periods before `ready` read
+the release's tail (up to 62 % more ripple), and a wake record cut to 66.5 µs left seven ss_hot
+runs unsettled (`doc/failures.rst`, 'Bench run time' and 'Offset reading at reltol 1e-3'). On a
+machine with 2 cores the run would take about three hours. Bringing CI to the 30-minute aim
+stays open with the fourth design review's run-time levers (exact clock edges, an earlier
+`ready`, fewer time points at the edges).
 
 ## Ports
 
