@@ -4,7 +4,9 @@ cupchop powerup bench: wake with the controller's flip-flops started in harmful 
 * rises, bench switches hold the step counter at READY_AT (234) and the reset synchroniser at 11,
 * and let go before en_late rises; en_late must then clear both, so ready waits for calibration.
 * The forced states and their reset are read by benches/powerup_reset.sp, which stops 60 ns after
-* en_late rises; this deck reads ready against calibration and the trim code.
+* en_late rises; this deck would read ready against calibration and the trim code, but stops on
+* 'timestep too small' at the first clock edge after en_late (doc/failures.rst, 'Stops on NaN'),
+* so no row reads it. rtl/tb/cupchop_ctrl_powerup_tb.sv reads the same forced start at gate level.
 .param vcm=0.6
 .param vin=25m
 .csparam half={vdd/2}

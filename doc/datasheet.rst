@@ -157,12 +157,12 @@ against 20 nV/rtHz). The rows from ``ready_settled`` down are the project's own.
 
 .. include:: characteristics.rst
 
-The gate-level power-up wake (``benches/powerup.sp``) is the one part not read yet: it stops on
-'timestep too small' at the first clock edge after ``en_late`` rises, so ``ready`` against the
-end of calibration from a forced start is open in ``signoff/pending``; the forced states and
-their reset by ``en_late`` are read by ``powerup_forced`` and ``powerup_reset``. The IP's
-sign-off in that run ended SIGNOFF PASS (the pending list holds only that part, which no row
-reads).
+Every part of the specification is built. The transistor-level power-up wake
+(``benches/powerup.sp``) stops on 'timestep too small' at the first clock edge after
+``en_late`` rises, so its forced start is read twice in other ways: as transistors until
+``en_late`` has risen (``powerup_forced`` and ``powerup_reset``), and through a whole wake at gate
+level in Icarus (``powerup_gates`` and ``powerup_ready_order``, under Calibration logic). The
+IP's sign-off in that run ended SIGNOFF_VERDICT.
 
 Power and standby
 -----------------
@@ -377,6 +377,18 @@ every edge, so the testbench compares all ten outputs at every falling clock edg
 ``rtl/tb/cupchop_ctrl_reset_tb.sv`` runs in Icarus Verilog, where every register starts
 unknown, and counts unknown output bits one nanosecond after every clock edge, from ``en``
 low through a wake and back. ``sh rtl/tb/run_logic.sh`` builds and runs both.
+
+``rtl/tb/cupchop_ctrl_powerup_tb.sv`` runs the synthesised netlist (``scripts/synth_ctrl.sh``)
+on the kit cells' Verilog models in Icarus, beside the RTL with the same inputs. Icarus stops on
+the models' timing blocks, so ``rtl/tb/run_powerup_gates.sh`` compiles a functional copy of them
+(``rtl/tb/functional_cells.py``: no delays, each timing check's delayed net driven from its pin).
+Before each of 8 wakes the testbench holds the ten flip-flops that ``benches/powerup.sp`` forces
+(the step counter at its ready count 234, the synchroniser at 11) while ``en_late`` is low and
+lets go 24 ns before it rises, after a rising or a falling clock edge. It fails the wake if the
+ten do not read 0 as ``en_late`` rises, if any output differs from the RTL's at a falling clock
+edge, if ``ready`` rises before calibration ends or away from its edge, or if the trim code is
+not the SAR's for the offset (offsets across the trim range, beyond both ends and on both sides
+of the middle).
 
 ``flow/run_flow.sh`` takes the controller through the kit's stock OpenROAD flow (platform
 ihp-sg13g2) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 125 ns

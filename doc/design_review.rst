@@ -199,16 +199,22 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
      - ``en_late`` rises only once ``vdd_sw`` is within about 5 % of vdd and is the
        controller's reset.
      - ``powerup_reset`` and ``powerup`` benches (gate-level controller started in harmful
-       states); ``blk_power_switch``
-     - Partly covered. ``powerup_reset`` (tt, extracted core) holds the step
+       states); ``powerup_gates`` (the same forced start in Icarus); ``blk_power_switch``
+     - Covered. ``powerup_reset`` (tt, extracted core) holds the step
        counter at 234 and the synchroniser at 11 until 24 ns before ``en_late`` rises, and all ten
        flip-flops read 0 as ``en_late`` rises (rows ``powerup_forced`` and ``powerup_reset``, both
        1). The whole power-up wake (``powerup``) stops on 'timestep too small' at the first
        falling clock edge after ``en_late`` rises: a Newton step across a kit flip-flop's edge
        sends the model's iterate far off, and ngspice retries from it once it holds NaN
-       (``doc/failures.rst``, 'Stops on NaN'). So ``ready`` against the end of calibration is
-       read only from the reset state, in the d_cosim wakes (``ready_order``); that part stays
-       pending. The power-switch bench shows ``en_late`` rising with ``vdd_sw`` at 96 to 99 % of
+       (``doc/failures.rst``, 'Stops on NaN'). ``powerup_gates`` reads ``ready`` against the end
+       of calibration from the same forced start: the synthesised netlist on the kit cells'
+       Verilog models in Icarus, beside the RTL, with the same ten flip-flops held and let go
+       24 ns before ``en_late`` rises, over 8 wakes with offsets across and beyond the trim range.
+       In ``signoff sim`` of that bench: 0 failed checks (forced states cleared, every output as
+       the RTL's at every falling clock edge, ``ready`` at its edge, trim code) and ``ready``
+       18.125 us after calibration in every wake (rows ``powerup_gates`` and
+       ``powerup_ready_order``). The transistor-level wake through ``ready`` stays unrun. The
+       power-switch bench shows ``en_late`` rising with ``vdd_sw`` at 96 to 99 % of
        vdd at every corner (``signoff sim``, schematic).
    * - R3-10
      - A hold that followed ``blank`` through calibration would leave the pins floating until

@@ -17,6 +17,7 @@ MADE_FROM = {
     "model": "model vs extracted + schematic",
     "logic": "RTL (Verilator, Icarus)",
     "flow": "routed layout (ORFS)",
+    "powerup_gates": "gates (Icarus) vs RTL",
     "powerup_reset": "extracted + schematic, gates",
     "standby": "extracted + schematic, gates",
     "blk_chopper_fb": "extracted",

@@ -73,11 +73,7 @@ module cupchop_ctrl_tb;
     else if (clk) edges++;
 
   // Expected outputs
-  function automatic int expected_code(real offset_steps);
-    for (int code = 63; code >= 0; code--)
-      if (offset_steps - real'(code - TRIM_MID) > 0.0) return code;
-    return 0;
-  endfunction
+  `include "sar_reference.svh"
 
   function automatic int expected(int index, int count, int code);
     int  step = count - LAG;

@@ -7,18 +7,7 @@ run=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
 
-fail() {
-  echo "run_logic: $*" >&2
-  exit 1
-}
-
-# Figure from a log, only if the simulation printed its end line
-figure() {
-  grep -q "^$3" "$2" || fail "no '$3' line in $2, so the simulation did not finish"
-  value=$(sed -n "s/^$1 = \([0-9][0-9]*\)\$/\1/p" "$2")
-  [ "$(printf '%s\n' "$value" | grep -c .)" -eq 1 ] || fail "no single '$1' line in $2"
-  echo "$1 = $value"
-}
+. "$root/rtl/tb/figures.sh"
 
 # Tools
 : >"$run/tools.log"
@@ -33,6 +22,7 @@ iverilog -V 2>&1 | head -n 1 >>"$run/tools.log"
 # --x-initial-edge, en's first drive to 0 resets the controller, as in an event-driven simulator.
 rm -rf "$run/bench_obj"
 verilator --binary --timing --timescale 1ns/1ps --no-sched-zero-delay --x-initial-edge -j 2 \
+  -I"$root/rtl/tb" \
   --Mdir "$run/bench_obj" --top-module cupchop_ctrl_tb -o cupchop_ctrl_tb \
   "$root/rtl/cupchop_ctrl.sv" "$root/rtl/tb/cupchop_ctrl_tb.sv" >"$run/bench_build.log" 2>&1 \
   || fail "Verilator build failed, see $run/bench_build.log"
