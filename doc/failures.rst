@@ -248,7 +248,10 @@ stopped at 2.22 us, at the first falling clock edge: the probe shows the master 
 three kit flip-flops at 50 to 100 V in the first Newton iterate of that step. With steps of at
 most 1 ns as well it stopped at 2.16 us the same way. A kit flip-flop regenerates within tens of
 ps, so a step of 1 ns across that edge already sends the unlimited model's iterate far off.
-The bench is kept, with no row on it, and stays in ``signoff/pending``.
+The bench is kept, with no row on it. The same forced start now runs through whole wakes at
+gate level in Icarus (``rtl/tb/cupchop_ctrl_powerup_tb.sv``, rows ``powerup_gates`` and
+``powerup_ready_order``), so it is no longer pending; the transistor-level wake through
+``ready`` stays unrun.
 
 Switched-rail ramp
 ------------------
