@@ -1,4 +1,4 @@
-"""Behavioural model of cupchop: gain, offset, ripple, noise, settling and duty-cycled records."""
+"""Behavioural model of cupchop: gain, offset, ripple, noise and settling (model/records.py runs its long records)."""
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,7 +18,6 @@ FULL_SCALE = 25e-3
 SWING = 0.5  # differential output at which gain2_swing is read
 # wake sequence in clock cycles after en: two synchroniser flops, then the step counter
 RELEASE_CYCLES = 2 + 89
-READY_CYCLES = 2 + 234 + 1
 SAR_BITS = 6
 TRIM_RESET = 32
 
@@ -181,32 +180,10 @@ def release_time():
     return RELEASE_CYCLES / CLOCK
 
 
-def ready_time():
-    return READY_CYCLES / CLOCK
-
-
 def settle_time(p, tolerance=1e-3):
     """Release plus the single-pole settling of the closed loop to the tolerance."""
     tau = 1 / (2 * np.pi * closed_loop_bandwidth(p))
     return release_time() + tau * np.log(1 / tolerance)
-
-
-# Records
-
-def reading(p, vin, offset_g1, vos2, sample_phase, rng, bandwidth=None):
-    """One ADC reading of the output after a wake, as gain x input plus every error term."""
-    residual, code = residual_g1_offset(p, offset_g1)
-    bandwidth = bandwidth or closed_loop_bandwidth(p)
-    noise_rms = noise_density(p) * np.sqrt(np.pi / 2 * bandwidth)
-    error_in = g2_offset_term(p, vos2) + rng.normal(0.0, noise_rms)
-    output = gain(p, vin) * (vin + error_in) + ripple_wave(p, residual, sample_phase)
-    return output, code
-
-
-def parameters_from(figures):
-    """Parameters from the model bench's printed figures (SI units)."""
-    names = Parameters.__dataclass_fields__
-    return Parameters(**{name: float(figures[name]) for name in names})
 
 
 def summary(p):

@@ -18,7 +18,6 @@ from cupchop import measure, rawfile  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-FULL_SCALE = 25e-3
 TAIL = 2
 
 
@@ -109,7 +108,7 @@ def transistor_gain(folder, header, netlist, vdd):
         raise BenchError(f"{len(spans)} whole chopper periods in the record")
     start, stop = spans[-TAIL][0], spans[-1][1]
     vin = measure.window_mean(time, source, start, stop)
-    if abs(vin / FULL_SCALE - 1) > 1e-3:
+    if abs(vin / model.FULL_SCALE - 1) > 1e-3:
         raise BenchError(f"the source reads {vin * 1e3:.3f} mV, not full scale")
     return measure.window_mean(time, differential, start, stop) / vin
 
