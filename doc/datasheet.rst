@@ -162,7 +162,8 @@ Every part of the specification is built. The transistor-level power-up wake
 ``en_late`` rises, so its forced start is read twice in other ways: as transistors until
 ``en_late`` has risen (``powerup_forced`` and ``powerup_reset``), and through a whole wake at gate
 level in Icarus (``powerup_gates`` and ``powerup_ready_order``, under Calibration logic). The
-IP's sign-off in that run ended SIGNOFF PASS, with no row on the pending list.
+IP's sign-off in that run ended SIGNOFF PASS; ``signoff/pending`` lists only the missed
+stretch goal ``noise_stretch``.
 
 Power and standby
 -----------------

@@ -75,7 +75,8 @@ substrate tie in the switch blocks (layout, `chopper_in`, caught by the kit's DR
 capacitor off by a digit (circuit, caught by the `stability` row), two feedback units a side
 in the capacitor array's generator (circuit, caught by the `model` row) and a SAR that skips
 its last bit (logic, caught by `logic_bench`). The IP's own configuration ends SIGNOFF PASS,
-and `signoff/pending` holds no row: every part of the specification is built. The transistor-level
+every row with a limit is met and every part of the specification is built, and
+`signoff/pending` holds the one stretch goal not met (noise, 23.7 against 20 nV/√Hz at ss_hot). The transistor-level
 power-up wake (`benches/powerup.sp`) still stops on 'timestep too small' at the first clock edge
 after `en_late` rises, so no row reads it; its circuit until `en_late` has risen
 (`benches/powerup_reset.sp`) shows the forced flip-flops cleared, and the same forced start runs
