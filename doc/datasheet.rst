@@ -140,7 +140,7 @@ about 6.5 us.
 Characteristics
 ---------------
 
-Every figure in this table is from one clean-clone CI run (``bash .ci/run``, commit 183b0c8):
+Every figure in this table is from one clean-clone CI run (``bash .ci/run``, commit 314ad9d):
 the IP's sign-off, ``signoff run signoff/cupchop.toml``, with the five drawn blocks simulated
 from their extraction (``cap_array``, and ``chopper_in``, ``chopper_fb``, ``ota`` and ``cmfb``
 with their fingers merged) and the other blocks as schematics. Rows with mismatch use 4
@@ -235,7 +235,7 @@ Model
 ``model/cupchop_model.py`` is a behavioural model of the IP, written as its equations. Its
 parameters come from block simulations that the model bench (``model/model_bench.py``) runs at
 each corner on the same netlists as the whole-IP benches, the drawn blocks extracted. The
-figures below are from the model bench in the CI run of the Characteristics table (commit 183b0c8).
+figures below are from the model bench in the CI run of the Characteristics table (commit 314ad9d).
 
 ================  ========================================  ============  ============  ============  ============
 Figure            Source                                    tt            ss_hot        ss_cold       ff_hot
@@ -442,7 +442,7 @@ Plots
 -----
 
 Unless a caption says otherwise, each plot is drawn from the records and ``spec/values.csv`` of
-the CI run of the Characteristics table (commit 183b0c8, extracted core), by
+the CI run of the Characteristics table (commit 314ad9d, extracted core), by
 ``scripts/plot_benches.py`` (wake and gain) or ``scripts/plot_results.py`` (the others).
 
 .. image:: plots/wake.png

@@ -210,7 +210,7 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
        of calibration from the same forced start: the synthesised netlist on the kit cells'
        Verilog models in Icarus, beside the RTL, with the same ten flip-flops held and let go
        24 ns before ``en_late`` rises, over 8 wakes with offsets across and beyond the trim range.
-       In the clean-clone CI run of commit 183b0c8: 0 failed checks (forced states cleared, every output as
+       In the clean-clone CI run of commit 314ad9d: 0 failed checks (forced states cleared, every output as
        the RTL's at every falling clock edge, ``ready`` at its edge, trim code) and ``ready``
        18.125 us after calibration in every wake (rows ``powerup_gates`` and
        ``powerup_ready_order``). The transistor-level wake through ``ready`` stays unrun. The

@@ -27,7 +27,7 @@ drivers sit on a switched rail, so the IP draws under 1 µA when disabled.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone on 8 cores (commit 183b0c8),
+Every figure below comes from one `bash .ci/run` in a clean clone on 8 cores (commit 314ad9d),
 from the schematic with all five drawn blocks extracted (`cap_array`, and `chopper_in`,
 `chopper_fb`, `ota` and `cmfb` with their fingers merged). Corners are tt (1.2 V, 27 C),
 ss_hot (1.08 V, 110 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 110 C); rows with mismatch
@@ -76,11 +76,12 @@ capacitor off by a digit (circuit, caught by the `stability` row), two feedback 
 in the capacitor array's generator (circuit, caught by the `model` row) and a SAR that skips
 its last bit (logic, caught by `logic_bench`). The IP's own configuration ends SIGNOFF PASS,
 every row with a limit is met and every part of the specification is built, and
-`signoff/pending` holds the one stretch goal not met (noise, 23.7 against 20 nV/√Hz at ss_hot). The transistor-level
-power-up wake (`benches/powerup.sp`) still stops on 'timestep too small' at the first clock edge
-after `en_late` rises, so no row reads it; its circuit until `en_late` has risen
-(`benches/powerup_reset.sp`) shows the forced flip-flops cleared, and the same forced start runs
-through 8 whole wakes at gate level in Icarus beside the RTL (`rtl/tb/run_powerup_gates.sh`).
+`signoff/pending` holds the one stretch goal not met (noise, 23.7 against 20 nV/√Hz at ss_hot).
+The transistor-level power-up wake (`benches/powerup.sp`) still stops on 'timestep too small' at
+the first clock edge after `en_late` rises, so no row reads it; its circuit until `en_late` has
+risen (`benches/powerup_reset.sp`) shows the forced flip-flops cleared, and the same forced
+start runs through 8 whole wakes at gate level in Icarus beside the RTL
+(`rtl/tb/run_powerup_gates.sh`).
 Only SIGNOFF PASS is signed off.
 
 The model's long records (`make model-records`, model only, not part of CI) and the datasheet
@@ -101,37 +102,37 @@ stop on NaN: the kit's OSDI models have no voltage limiting, a large step sends 
 far off, and ngspice retries the step from that iterate (`doc/failures.rst`, 'Bench run time'
 and 'Stops on NaN').
 
-Time of one run of each bench in the clean-clone CI run of commit 183b0c8, where eight runs
+Time of one run of each bench in the clean-clone CI run of commit 314ad9d, where eight runs
 share the 8 cores (one ngspice thread a run), taken from the run folders' file times (from the
 command line's file to the end of the log):
 
 | Bench | Simulated | s at tt | s, all corners | s a simulated µs | Runs in CI | s in all |
 |---|---|---|---|---|---|---|
-| `wake` | 72.5 µs | 354 to 387 | 344 to 396 | 4.7 to 5.5 | 32 | 11 612 |
-| `gain` | 88.6 µs | 462 to 469 | 450 to 493 | 5.1 to 5.6 | 12 | 5 593 |
-| `trim` | 3 × 53 µs | 308 | 269 to 369 | 1.7 to 2.3 | 4 | 1 245 |
-| `model` (block decks and a 29.6 µs whole-IP run) | | 127 | 118 to 135 | | 4 | 503 |
-| `rewake` | 90.5 µs | 362 | | 4.0 | 1 | 362 |
-| `blk_power_switch` | | 79 | 72 to 79 | | 4 | 299 |
-| `blk_clock_driver` | | 49 | 46 to 49 | | 4 | 189 |
-| `blk_out_hold` | | 35 | 34 to 35 | | 4 | 138 |
-| `standby` | 6 µs | | 87 (ff_hot) | 14.5 | 1 | 87 |
-| `ota_offset` | .op a code | 8 to 12 | | | 8 (tt) | 82 |
-| `flow` (ORFS, 2 threads) | | 69 | | | 1 | 69 |
-| `powerup_reset` | 2.15 µs | 59 | | 27.4 | 1 | 59 |
-| `loop` | .ac | 11 | 5 to 11 | | 4 | 36 |
-| `logic` (Verilator and Icarus) | | 13 | | | 1 | 13 |
+| `wake` | 72.5 µs | 317 to 351 | 309 to 398 | 4.3 to 5.5 | 32 | 10 911 |
+| `gain` | 88.6 µs | 455 to 467 | 431 to 478 | 4.9 to 5.4 | 12 | 5 468 |
+| `trim` | 3 × 53 µs | 336 | 293 to 420 | 1.8 to 2.6 | 4 | 1 380 |
+| `model` (block decks and a 29.6 µs whole-IP run) | | 157 | 157 to 177 | | 4 | 660 |
+| `rewake` | 90.5 µs | 372 | | 4.1 | 1 | 372 |
+| `blk_power_switch` | | 94 | 87 to 94 | | 4 | 360 |
+| `blk_clock_driver` | | 46 | 45 to 55 | | 4 | 199 |
+| `blk_out_hold` | | 35 | 32 to 35 | | 4 | 133 |
+| `ota_offset` | .op a code | 9 to 24 | | | 8 (tt) | 119 |
+| `flow` (ORFS, 2 threads) | | 109 | | | 1 | 109 |
+| `standby` | 6 µs | | 102 (ff_hot) | 17 | 1 | 102 |
+| `powerup_reset` | 2.15 µs | 63 | | 29 | 1 | 63 |
+| `loop` | .ac | 13 | 5 to 15 | | 4 | 41 |
+| `logic` (Verilator and Icarus) | | 14 | | | 1 | 14 |
 | `noise`, `blk_chopper_fb`, `powerup_gates` (Icarus) | .noise, .op, 266 µs of gates | | 0 to 4 | | 6 | 5 |
 
-The runs add up to about 20 300 s. The last clean-clone CI run, of commit 183b0c8, took 3059 s
-(51 minutes) on 8 cores, and the one before it, of commit 97fa936 with the same benches less the
-gate-level power-up test, 2973 s, its wakes 4 % faster on the same decks, which is this
-machine's spread from run to run; the commit after 183b0c8 changed only this README, the
-datasheet, its table and plots. Of the 3059 s, the IP's sign-off took 2750 s for its rows and
-226 s for its three planted faults, and the builds, the five drawn blocks' own sign-offs and the
-tests the rest. That is over the 30-minute aim, and the cause is the whole-IP transient benches:
-the locked rows ask for 32 wakes and 12 gain runs, 17 200 s of the 20 300, and each runs at 4.7
-to 5.6 s a simulated µs. The device models' evaluation holds that time: a `perf` profile of the
+The runs add up to about 19 900 s. The last clean-clone CI run, of commit 314ad9d, took 3005 s
+(50 minutes) on 8 cores; the commit after it changed only this README and the datasheet's
+generated table. Two earlier runs of the same benches took 2973 s (97fa936, less the gate-level
+power-up test) and 3059 s (183b0c8), with every figure the same, which is this machine's spread
+from run to run. Of the 3005 s, the IP's sign-off took 2705 s for its rows and 218 s for its
+three planted faults, and the builds, the five drawn blocks' own sign-offs and the tests the
+rest. That is over the 30-minute aim, and the cause is the whole-IP transient benches: the
+locked rows ask for 32 wakes and 12 gain runs, 16 400 s of the 19 900, and each runs at 4.3 to
+5.5 s a simulated µs. The device models' evaluation holds that time: a `perf` profile of the
 first 100 s of a tt wake (a manual ngspice run of the deck that `signoff sim` wrote) put 64 % of
 the CPU in the PSP model's library (psp103.osdi) and 16 % more in the maths library it calls,
 and KLU in place of Sparse left a tt wake at 339 against about 350 s. So the time goes with the
