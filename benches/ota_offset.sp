@@ -1,18 +1,16 @@
 G1 with its trim DAC in bench DC feedback, code swept
 
-.param vcmi=0.3
-* vsg_ref at its low end for 1.08 V and its high end for 1.32 V
-.param vref='0.75+1.8333*(vdd-1.2)'
+* G1's bias current, vcmi and vsg_ref come from the bias block, since vsg_ref, a replica of G2's input
+* device, sets the o1 common mode on which the headroom of G1's output stacks depends.
 
 * supplies and controls
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib ib 0 5u
+iiref vdd iref dc 5u
 ven bias_en 0 {vdd}
 venb bias_enb 0 0
 vrst o1r 0 0
 vrstb o1rb 0 {vdd}
-vref vsg_ref 0 {vref}
 
 * trim code from one bench source
 vcode code 0 32
@@ -30,7 +28,7 @@ bt4b t4b 0 v='{vdd}-v(t4)'
 bt5b t5b 0 v='{vdd}-v(t5)'
 
 * The loop drives vd until v(o1p) = v(o1n), so the input offset is -v(vd).
-vcm cm 0 {vcmi}
+ecm cm 0 vcmi 0 1
 efb vd 0 o1n o1p 100
 ep sp cm vd 0 0.5
 en sn cm vd 0 -0.5
@@ -38,9 +36,10 @@ rsp sp vgp 50
 rsn sn vgn 50
 
 * device under test
-xota vdd vss vgp vgn o1p o1n ib fl fr vcmc o1r o1rb bias_en bias_enb vbn ibdac ota
+xota vdd vss vgp vgn o1p o1n ib_g1 fl fr vcmc o1r o1rb bias_en bias_enb vbn ibdac ota
 xcmfb vdd vss o1p o1n vsg_ref vcmc vbn cmfb
 xdac vdd vss fl fr t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b ibdac bias_enb trim_dac
+xbias vdd vss iref bias_en bias_enb vcmi vsg_ref vocm ib_g1 ib_g2 bias
 ccmpp o1p 0 15f
 ccmpn o1n 0 15f
 
@@ -72,28 +71,26 @@ while code < 64
   let code = code + 1
 end
 
-* Headroom is the smallest Vds - Vdsat of the output stacks at code 32,
-* sinks, NMOS and PMOS cascodes and both PMOS source groups.
+* Headroom is the smallest Vds - Vdsat of the output stacks at code 32: sinks, NMOS and PMOS
+* cascodes and both PMOS source groups, on both sides.
 alter vcode dc = 32
 op
-let hsink = v(fl) - @n.xota.xnsk1.nsg13_lv_nmos[vdss]
-let hcasn = v(o1n) - v(fl) - @n.xota.xncs1.nsg13_lv_nmos[vdss]
-let hcasp = v(xota.sl) - v(o1n) - abs(@n.xota.xpcs1.nsg13_lv_pmos[vdss])
-let hsrcf = v(vdd) - v(xota.sl) - abs(@n.xota.xpsf1.nsg13_lv_pmos[vdss])
-let hsrcc = v(vdd) - v(xota.sl) - abs(@n.xota.xpsc1.nsg13_lv_pmos[vdss])
-let head = hsink
-if hcasn < head
-  let head = hcasn
-end
-if hcasp < head
-  let head = hcasp
-end
-if hsrcf < head
-  let head = hsrcf
-end
-if hsrcc < head
-  let head = hsrcc
-end
+let hsk1 = v(fl) - @n.xota.xnsk1.nsg13_lv_nmos[vdss]
+let hsk2 = v(fr) - @n.xota.xnsk2.nsg13_lv_nmos[vdss]
+let hcn1 = v(o1n) - v(fl) - @n.xota.xncs1.nsg13_lv_nmos[vdss]
+let hcn2 = v(o1p) - v(fr) - @n.xota.xncs2.nsg13_lv_nmos[vdss]
+let hcp1 = v(xota.sl) - v(o1n) - abs(@n.xota.xpcs1.nsg13_lv_pmos[vdss])
+let hcp2 = v(xota.sr) - v(o1p) - abs(@n.xota.xpcs2.nsg13_lv_pmos[vdss])
+let hsf1 = v(vdd) - v(xota.sl) - abs(@n.xota.xpsf1.nsg13_lv_pmos[vdss])
+let hsf2 = v(vdd) - v(xota.sr) - abs(@n.xota.xpsf2.nsg13_lv_pmos[vdss])
+let hsc1 = v(vdd) - v(xota.sl) - abs(@n.xota.xpsc1.nsg13_lv_pmos[vdss])
+let hsc2 = v(vdd) - v(xota.sr) - abs(@n.xota.xpsc2.nsg13_lv_pmos[vdss])
+let hsink = min(hsk1, hsk2)
+let hcasn = min(hcn1, hcn2)
+let hcasp = min(hcp1, hcp2)
+let hsrcf = min(hsf1, hsf2)
+let hsrcc = min(hsc1, hsc2)
+let head = min(min(min(hsink, hcasn), min(hcasp, hsrcf)), hsrcc)
 let headm = head*1e3
 let vo1cm = (v(o1p) + v(o1n))/2*1e3
 echo "headroom_mv: sink $&hsink ncas $&hcasn pcas $&hcasp src $&hsrcf srcc $&hsrcc"

@@ -29,8 +29,9 @@ xmn_f vdd vrep vcmi vss sg13_lv_nmos w=4u l=1u ng=4
 xmn_fs vcmi iref vss vss sg13_lv_nmos w=2u l=2u ng=2
 xw_f vcmi vss cparasitic c=20f
 
-* vsg_ref replica, two 5 um fingers of the G2 input device at 3.75 uA
-xmp_v vsg_ref vsg_ref vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+* vsg_ref replica, one 5 um finger of the G2 input device at 3.4 uA
+* G2's Vsg is G1's headroom above o1; at 5 um fingers it leaves 0.45 V at ff, 110 C.
+xmp_v vsg_ref vsg_ref vdd vdd sg13_lv_pmos w=5u l=2u ng=1
 xmn_v vsg_ref iref vss vss sg13_lv_nmos w=1.35u l=2u
 xmp_voff vsg_ref bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xw_v vsg_ref vss cparasitic c=20f

@@ -1,9 +1,9 @@
 * cupchop second stage (G2) with Miller compensation and resistive CMFB
 .subckt stage2 vdd vss g2p g2n outp outn vsg_ref vocm ib outr outrb cms cmi en_late
 
-* input pair, 15 uA a side
-xmp_a outn g2p vdd vdd sg13_lv_pmos w=40u l=2u ng=8
-xmp_b outp g2n vdd vdd sg13_lv_pmos w=40u l=2u ng=8
+* input pair, 15 uA a side; four fingers of the vsg_ref replica's density
+xmp_a outn g2p vdd vdd sg13_lv_pmos w=20u l=2u ng=4
+xmp_b outp g2n vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 
 * loads, 12 times the CMFB diode, short enough to hold saturation at 0.3 V
 xmn_a outn ncm vss vss sg13_lv_nmos w=20u l=5u ng=4

@@ -1,14 +1,14 @@
 cmfb common-mode transconductance testbench
 
 * Biased as in the core: the tails mirror the OTA's stacked vbn diode at 1.5 uA, and vsg_ref
-* comes from a replica of the G2 input device at 3.75 uA. Both o1 nodes sit at vsg_ref, and vcmc
+* comes from a replica of the G2 input device at 3.4 uA. Both o1 nodes sit at vsg_ref, and vcmc
 * drives two copies of the OTA's CMFB-fed PMOS sources with their drains 0.3 V below vdd.
 vvdd vdd 0 {vdd}
 ibn vdd vbn 1.5u
-xnbn1 vbn vbn vbm 0 sg13_lv_nmos w=1.2u l=5u ng=2
-xnbn2 vbm vbn 0 0 sg13_lv_nmos w=1.2u l=5u ng=2
-xpv vsg_ref vsg_ref vdd vdd sg13_lv_pmos w=10u l=2u ng=2
-ivsg vsg_ref 0 3.75u
+xnbn1 vbn vbn vbm 0 sg13_lv_nmos w=6u l=5u ng=2
+xnbn2 vbm vbn 0 0 sg13_lv_nmos w=6u l=5u ng=2
+xpv vsg_ref vsg_ref vdd vdd sg13_lv_pmos w=5u l=2u ng=1
+ivsg vsg_ref 0 3.375u
 
 vcm o1 vsg_ref dc 0 ac 1
 xdut vdd 0 o1 o1 vsg_ref vcmc vbn cmfb

@@ -1,19 +1,19 @@
 G1 block bench: ota, cmfb and trim_dac with ideal bias
 
-.param vcmi=0.3
-* vsg_ref at its low end for 1.08 V and its high end for 1.32 V
-.param vref='0.75+1.8333*(vdd-1.2)'
+* G1's bias current, vcmi and vsg_ref (which sets the o1 common mode) come from the bias block,
+* on its own supply.
 
 * supplies and controls
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 vss vss 0 0
-iib ib 0 5u
+vddb vddb 0 {vdd}
+iiref vddb iref dc 5u
+xbias vddb vss iref bias_en bias_enb vcmi vsg_ref vocm ib ib_g2 bias
 ven bias_en 0 {vdd}
 venb bias_enb 0 0
 vrst o1r 0 0
 vrstb o1rb 0 {vdd}
-vref vsg_ref 0 {vref}
 
 * trim code from one bench source
 vcode code 0 32
@@ -32,7 +32,7 @@ bt5b t5b 0 v='{vdd}-v(t5)'
 
 * Inputs at vcmi through 50 ohm. A DC-only loop nulls the output, so the
 * AC analyses see the open-loop amplifier at its balanced operating point.
-vcm cm 0 {vcmi}
+ecm cm 0 vcmi 0 1
 efb fbx 0 o1n o1p 100
 rfb fbx fb 1
 cfb fb 0 1e6

@@ -5,19 +5,21 @@ ota o1 capacitance testbench
 * with vcmc held for AC, so its own input capacitance stays out of the figure.
 .include circuits/cmfb.spice
 .include circuits/trim_dac.spice
+.include circuits/bias.spice
 
-.param vcmi=0.3
-.param vref='0.75+1.8333*(vdd-1.2)'
+* G1's bias current, vcmi and vsg_ref (which sets the o1 common mode) come from the bias block,
+* on its own supply.
 
 * supplies and controls
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib ib 0 5u
+vddb vddb 0 {vdd}
+iiref vddb iref dc 5u
+xbias vddb vss iref bias_en bias_enb vcmi vsg_ref vocm ib ib_g2 bias
 ven bias_en 0 {vdd}
 venb bias_enb 0 0
 vrst o1r 0 0
 vrstb o1rb 0 {vdd}
-vref vsg_ref 0 {vref}
 
 * trim code 32
 vt5 t5 0 {vdd}
@@ -26,7 +28,7 @@ vlow lo 0 0
 vhigh hi 0 {vdd}
 
 * inputs at vcmi through 50 ohm, with the DC loop that nulls the output
-vcm cm 0 {vcmi}
+ecm cm 0 vcmi 0 1
 efb fbx 0 o1n o1p 100
 rfb fbx fb 1
 cfb fb 0 1e6
