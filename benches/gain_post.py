@@ -51,6 +51,7 @@ def gain_figures(record, vdd):
 
     enable_at = measure.first_crossing(time, enable, vdd / 2)
     ready_at = measure.first_crossing(time, vector(record, "v(ready)"), vdd / 2, after=enable_at)
+    half_period_error = measure.half_period_error(time, chop, vdd, ready_at, time[-1])
     found, means = segment_means(time, differential, chop, vdd, source, ready_at)
     levels = [value for _, _, value in found]
     full_scale = (means[0] - means[1]) / (levels[0] - levels[1])
@@ -76,6 +77,7 @@ def gain_figures(record, vdd):
         "ready_margin_us": (ready_at - enable_at - settle) * 1e6,
         "power_uw": power,
         "startup_us": startup * 1e6,
+        "half_period_error_ns": half_period_error * 1e9,
     }
 
 

@@ -36,6 +36,7 @@ def wake_figures(record, vdd):
     ready_at = measure.first_crossing(time, vector(record, "v(ready)"), vdd / 2, after=start)
     cal_end = measure.first_crossing(time, vector(record, "v(xdut.cal)"), vdd / 2, after=start, rising=False)
 
+    half_period_error = measure.half_period_error(time, chop, vdd, ready_at, time[-1])
     step = measure.first_step(time, source, after=ready_at)
     spans = measure.periods(time, chop, vdd, ready_at, time[-1])
     settled = measure.settled_periods(time, differential, spans, after=step[1] if step else ready_at)
@@ -47,6 +48,7 @@ def wake_figures(record, vdd):
         "ripple_mvpp": measure.worst_ripple_mvpp(time, differential, ripple_spans),
         "ready_after_cal_us": (ready_at - cal_end) * 1e6,
         "trim_code": trim_code(record, vdd, time[-1]),
+        "half_period_error_ns": half_period_error * 1e9,
     }
 
 

@@ -62,6 +62,24 @@ def periods(time, chop, vdd, start, stop):
     return list(zip(edges[:-1], edges[1:]))
 
 
+def half_period_error(time, chop, vdd, start, stop, tolerance=1e-9):
+    """Largest distance of a chopper half period from 1 us between start and stop.
+
+    Fails beyond tolerance: a late clock edge leaves a residual G1 offset in the output mean.
+    """
+    edges = np.sort(np.concatenate((crossings(time, chop, vdd / 2, rising=True),
+                                    crossings(time, chop, vdd / 2, rising=False))))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasureError(f"no whole chopper half period between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    error = np.abs(np.diff(edges) - CHOP_PERIOD / 2)
+    worst = float(error.max())
+    if worst > tolerance:
+        at = edges[int(np.argmax(error)) + 1]
+        raise MeasureError(f"a chopper half period ending at {at * 1e6:.4f} us is off 1 us by {worst * 1e9:.2f} ns")
+    return worst
+
+
 def period_grid(time, chop, vdd, enable, stop):
     """Periods from enable to stop: the chopper's own, extended back to enable in whole periods."""
     chopped = periods(time, chop, vdd, enable, stop)

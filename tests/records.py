@@ -8,7 +8,8 @@ CHOP_START = 12.25e-6  # first chopper edge, after calibration
 
 def chop_wave(time, start=CHOP_START):
     """Chopper clock: low (phase A) from start, toggling every 1 us, low before start."""
-    phase = np.floor((time - start) / 1e-6).astype(int) % 2 == 1
+    # the small term keeps edges on grid points from rounding one sample late at random
+    phase = np.floor((time - start) / 1e-6 + 1e-6).astype(int) % 2 == 1
     return np.where(time >= start, np.where(phase, VDD, 0.0), 0.0)
 
 

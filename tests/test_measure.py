@@ -101,6 +101,46 @@ def test_wrong_chop_rate_fails():
         measure.periods(time, chop, VDD, 0, time[-1])
 
 
+def chop_from_edges(time, edges):
+    return np.where(np.searchsorted(edges, time, side="right") % 2 == 1, VDD, 0.0)
+
+
+@pytest.mark.parametrize("late_ns", [0.5, -0.5])
+def test_half_period_error_known_answer(late_ns):
+    time = np.arange(0, 12e-6, 0.05e-9)
+    edges = 0.5e-6 + np.arange(11) * 1e-6
+    edges[5] += late_ns * 1e-9
+    error = measure.half_period_error(time, chop_from_edges(time, edges), VDD, 0, time[-1])
+    assert error == pytest.approx(0.5e-9, abs=0.06e-9)
+
+
+@pytest.mark.parametrize("late_ns", [1.5, -1.5, 2.0])
+def test_half_period_beyond_a_nanosecond_fails(late_ns):
+    time = np.arange(0, 12e-6, 0.05e-9)
+    edges = 0.5e-6 + np.arange(11) * 1e-6
+    edges[7] += late_ns * 1e-9
+    with pytest.raises(measure.MeasureError, match="off 1 us by"):
+        measure.half_period_error(time, chop_from_edges(time, edges), VDD, 0, time[-1])
+
+
+def test_half_period_before_the_window_is_not_judged():
+    time = np.arange(0, 12e-6, 0.05e-9)
+    edges = 0.5e-6 + np.arange(11) * 1e-6
+    edges[1] += 5e-9
+    error = measure.half_period_error(time, chop_from_edges(time, edges), VDD, 2e-6, time[-1])
+    assert error < 0.06e-9
+
+
+def test_wake_with_a_late_chopper_edge_fails():
+    record = records.wake_record()
+    time = record["time"]
+    edges = measure.crossings(time, record["v(xdut.chop)"], VDD / 2, rising=True)
+    late = edges[edges > 60e-6][0]
+    record["v(xdut.chop)"] = np.where((time >= late - 10e-9) & (time < late + 10e-9), 0.0, record["v(xdut.chop)"])
+    with pytest.raises(measure.MeasureError, match="off 1 us by"):
+        wake_figures(record, VDD)
+
+
 def test_gain_record_known_answer():
     figures = gain_figures(records.gain_record(gain=20.0), VDD)
     assert figures["gain_vv"] == pytest.approx(20.0, abs=0.02)
