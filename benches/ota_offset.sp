@@ -1,4 +1,4 @@
-G1 with its trim DAC in bench DC feedback, code swept
+G1 with its trim DAC in bench DC feedback, code swept, and the SAR's own code from the comparator
 
 * G1's bias current, vcmi and vsg_ref come from the bias block, since vsg_ref, a replica of G2's input
 * device, sets the o1 common mode on which the headroom of G1's output stacks depends.
@@ -9,8 +9,13 @@ vss vss 0 0
 iiref vdd iref dc 5u
 ven bias_en 0 {vdd}
 venb bias_enb 0 0
-vrst o1r 0 0
-vrstb o1rb 0 {vdd}
+
+* o1 reset and comparator clock, one SAR bit a period
+* The sweep's operating points take the DC values (reset open, comparator in precharge) and
+* only the SAR's transient sees the pulses.
+vrst o1r 0 dc 0 pulse({vdd} 0 250n 0.1n 0.1n 749.9n 1u)
+vrstb o1rb 0 dc {vdd} pulse(0 {vdd} 250n 0.1n 0.1n 749.9n 1u)
+vcclk cclk 0 dc 0 pulse(0 {vdd} 750n 0.1n 0.1n 124.9n 1u)
 
 * trim code from one bench source
 vcode code 0 32
@@ -40,14 +45,21 @@ xota vdd vss vgp vgn o1p o1n ib_g1 fl fr vcmc o1r o1rb bias_en bias_enb vbn ibda
 xcmfb vdd vss o1p o1n vsg_ref vcmc vbn cmfb
 xdac vdd vss fl fr t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b ibdac bias_enb trim_dac
 xbias vdd vss iref bias_en bias_enb vcmi vsg_ref vocm ib_g1 ib_g2 bias
-ccmpp o1p 0 15f
-ccmpn o1n 0 15f
+
+* o1 loads during calibration: the comparator and the open output chopper, whose G2 side
+* out_rst holds at vsg_ref
+* They are placed last because mismatch is drawn in netlist order, and the devices above must
+* keep their samples.
+xcmp vdd vss o1p o1n cclk cmp comparator
+ccmp cmp 0 5f
+xchout vdd vss o1p o1n vsg_ref vsg_ref vss vdd vss vdd chopper_out
 
 .control
 set noaskquit
 set failed = 0
 let best = 1
 let bestcode = -1
+let vos_code = vector(64)*0
 
 * sweep, keeping the smallest |vos|
 let code = 0
@@ -55,6 +67,7 @@ while code < 64
   alter vcode dc = code
   op
   let vos = -v(vd)
+  let vos_code[code] = vos
   if abs(v(o1p) - v(o1n)) > 0.01
     set failed = 1
   end
@@ -103,6 +116,73 @@ if $failed = 0
   echo "vos_before_mv = $&before"
   echo "vos_after_uv = $&after"
   echo "o1_headroom_mv = $&headm"
+end
+
+* SAR with the comparator, as cupchop_ctrl runs it
+* The loop is opened and G1's inputs sit at vcmi, as vg_rst holds them through calibration.
+* A bit is eight 8 MHz cycles: o1 reset in cycles 0 and 1, comparator clock in cycle 6. The
+* transient stops at the edge that starts the next bit, where the decision is read and the
+* trim code changes, and resumes from there so G1 and the comparator keep their history.
+* When the transient's operating point needs gmin stepping, the first pause reports 'Too many
+* iterations without convergence'. That is the direct attempt that gmin stepping then replaced.
+alter efb gain = 0
+alter ep gain = 0
+alter en gain = 0
+alter vcode dc = 32
+save cmp vdd
+set sar_failed = 0
+stop when time > 1u
+tran 10n 6u
+
+let trim = 32
+let probe = 32
+let bit = 1
+while bit <= 6
+
+  * decision at the edge, a clean logic level or the run fails
+  let decided = -1
+  let t_end = bit*1u
+  let last = length(time) - 1
+  if time[last] > t_end - 1p
+    let level = v(cmp)[last]/v(vdd)[last]
+    if level > 0.8
+      let decided = 1
+    end
+    if level < 0.2
+      let decided = 0
+    end
+  end
+  if decided < 0
+    set sar_failed = 1
+    break
+  end
+  echo "sar_trial: code $&trim decision $&decided"
+
+  * keep or clear the bit tried, try the next one down
+  if decided = 0
+    let trim = trim - probe
+  end
+  let probe = floor(probe/2)
+  let trim = trim + probe
+
+  if bit < 6
+    let t_next = t_end + 1u
+    delete all
+    stop when time > $&t_next
+    alter vcode dc = $&trim
+    resume
+  end
+  let bit = bit + 1
+end
+
+if $failed = 0
+  if $sar_failed = 0
+    let sar_vos = vos_code[trim]*1e6
+    let sar_distance = trim - bestcode
+    echo "sar_code = $&trim"
+    echo "vos_sar_uv = $&sar_vos"
+    echo "sar_code_distance = $&sar_distance"
+  end
 end
 .endc
 .end
