@@ -17,19 +17,19 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vrefsup refsup 0 pwl(0 0 1u {vdd})
 iiref refsup iref dc 5u
 
-* levels change at 40.6, 56.6 and 72.6 us, just after a rising chopper edge, so each level keeps
-* every whole period; ready is about 29.6 us after enable
-vsrcp srcp 0 pwl(0 {vcm+12.5m} 40.6u {vcm+12.5m} 40.605u {vcm-12.5m} 56.6u {vcm-12.5m}
-+ 56.605u {vcm+1.25m} 72.6u {vcm+1.25m} 72.605u {vcm-1.25m})
-vsrcn srcn 0 pwl(0 {vcm-12.5m} 40.6u {vcm-12.5m} 40.605u {vcm+12.5m} 56.6u {vcm+12.5m}
-+ 56.605u {vcm-1.25m} 72.6u {vcm-1.25m} 72.605u {vcm+1.25m})
+* levels change at 34.6, 50.6 and 66.6 us, just after a rising chopper edge, so each level keeps
+* every whole period; ready is about 23.6 us after enable
+vsrcp srcp 0 pwl(0 {vcm+12.5m} 34.6u {vcm+12.5m} 34.605u {vcm-12.5m} 50.6u {vcm-12.5m}
++ 50.605u {vcm+1.25m} 66.6u {vcm+1.25m} 66.605u {vcm-1.25m})
+vsrcn srcn 0 pwl(0 {vcm-12.5m} 34.6u {vcm-12.5m} 34.605u {vcm+12.5m} 50.6u {vcm+12.5m}
++ 50.605u {vcm-1.25m} 66.6u {vcm-1.25m} 66.605u {vcm+1.25m})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
-* 8 MHz clock as a sine through 50 ohm; the controller's bridge squares it at vdd/2.
-* A pulse source's corners restart ngspice's time step four times a period, which
-* tripled the run time of this bench.
-vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
+* 8 MHz clock with 4 ns edges through 50 ohm, crossing vdd/2 where a sine would
+* The controller's adc_bridge reads its input only at accepted time points, so the edges must
+* be breakpoints: with a sine the chopper half periods came out 1000 ns -14.5 to +17.7 ns.
+vclk clksrc 0 pulse(0 {vdd} 29.25n 4n 4n 58.5n 125n)
 rclk clksrc clk 50
 ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
 ren ensrc en 50
@@ -42,7 +42,7 @@ cloadn outn 0 2p
 .control
 save v(outp) v(outn) v(en) v(ready) v(xdut.chop) v(xdut.cal) v(srcp) v(srcn) i(vdd) v(xdut.xcore.o1p) v(xdut.xcore.o1n)
 save @n.xdut.xcore.xota.xptail.nsg13_lv_pmos[ids]
-tran 5n 88.6u 0 20n uic
+tran 5n 82.6u 0 20n uic
 write gain.raw
 .endc
 .end

@@ -17,17 +17,17 @@ vrefsup refsup 0 pwl(0 0 1u {vdd})
 iiref refsup iref dc 5u
 
 * shunt through 50 ohm a side, 5 ns steps
-vsrcp srcp 0 pwl(0 {vcm+vin1/2} 38.5u {vcm+vin1/2} 38.505u {vcm})
-vsrcn srcn 0 pwl(0 {vcm-vin1/2} 38.5u {vcm-vin1/2} 38.505u {vcm})
+vsrcp srcp 0 pwl(0 {vcm+vin1/2} 32.5u {vcm+vin1/2} 32.505u {vcm})
+vsrcn srcn 0 pwl(0 {vcm-vin1/2} 32.5u {vcm-vin1/2} 32.505u {vcm})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
-* 8 MHz clock as a sine through 50 ohm; the controller's bridge squares it at vdd/2.
-* A pulse source's corners restart ngspice's time step four times a period, which
-* tripled the run time of this bench.
-vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
+* 8 MHz clock with 4 ns edges through 50 ohm, crossing vdd/2 where a sine would
+* The controller's adc_bridge reads its input only at accepted time points, so the edges must
+* be breakpoints: with a sine the chopper half periods came out 1000 ns -14.5 to +17.7 ns.
+vclk clksrc 0 pulse(0 {vdd} 29.25n 4n 4n 58.5n 125n)
 rclk clksrc clk 50
-ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd} 37u {vdd} 37.001u 0 42u 0 42.001u {vdd})
+ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd} 31u {vdd} 31.001u 0 36u 0 36.001u {vdd})
 ren ensrc en 50
 
 xdut vdd 0 inp inn outp outn iref clk en ready trim0 trim1 trim2 trim3 trim4 trim5 cupchop
@@ -38,7 +38,7 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn) v(en) v(ready) v(xdut.chop) v(xdut.cal) v(srcp) v(srcn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 5n 90.5u 0 20n uic
+tran 5n 78.5u 0 20n uic
 write rewake.raw
 .endc
 .end

@@ -1,8 +1,8 @@
 cupchop wake bench: one wake at full scale, then zero input for the offset
 * Whole IP as transistors, with the calibration logic co-simulated (d_cosim). The supply ramps
 * from 0 V with no operating point, as at power-up, and en rises once it is up.
-* +25 mV holds 4 periods past ready, then 0 mV settles for 16 us before the 8 offset periods,
-* because a tail of the step decays through rhigh (R x Ctot about 11 us).
+* +25 mV holds 4 periods past ready, then 0 mV settles for 12 us before the 8 offset periods.
+* The step decays with the loop's time constant, up to 1.2 us at ss_hot, to well under 0.1 uV.
 * Figures come from benches/wake_post.py on wake.raw.
 .param vcm=0.6
 .param vin1=25m
@@ -19,15 +19,15 @@ vrefsup refsup 0 pwl(0 0 1u {vdd})
 iiref refsup iref dc 5u
 
 * shunt through 50 ohm a side, 5 ns steps
-vsrcp srcp 0 pwl(0 {vcm+vin1/2} 40u {vcm+vin1/2} 40.005u {vcm})
-vsrcn srcn 0 pwl(0 {vcm-vin1/2} 40u {vcm-vin1/2} 40.005u {vcm})
+vsrcp srcp 0 pwl(0 {vcm+vin1/2} 34u {vcm+vin1/2} 34.005u {vcm})
+vsrcn srcn 0 pwl(0 {vcm-vin1/2} 34u {vcm-vin1/2} 34.005u {vcm})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
-* 8 MHz clock as a sine through 50 ohm; the controller's bridge squares it at vdd/2.
-* A pulse source's corners restart ngspice's time step four times a period, which
-* tripled the run time of this bench.
-vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
+* 8 MHz clock with 4 ns edges through 50 ohm, crossing vdd/2 where a sine would
+* The controller's adc_bridge reads its input only at accepted time points, so the edges must
+* be breakpoints: with a sine the chopper half periods came out 1000 ns -14.5 to +17.7 ns.
+vclk clksrc 0 pulse(0 {vdd} 29.25n 4n 4n 58.5n 125n)
 rclk clksrc clk 50
 ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
 ren ensrc en 50
@@ -40,7 +40,7 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn) v(en) v(ready) v(xdut.chop) v(xdut.cal) v(srcp) v(srcn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 5n 72.5u 0 20n uic
+tran 5n 62.5u 0 20n uic
 write wake.raw
 .endc
 .end
