@@ -11,7 +11,7 @@ SPACING_US = 0.004
 WINDOW_US = 0.8  # en_late rises 66 to 117 ns after en; the rest covers the controller's first steps
 FILES = {
     "rail_steps_wake.spice": [2.0],  # wake, gain: en rises at 2 us
-    "rail_steps_rewake.spice": [2.0, 42.0],  # rewake: en rises at 2 and 42 us
+    "rail_steps_rewake.spice": [2.0, 36.0],  # rewake: en rises at 2 and 36 us
 }
 
 

@@ -1,7 +1,7 @@
 cupchop powerup bench: wake with the controller's flip-flops started in harmful states
 * Gate-level controller (scripts/synth_ctrl.sh) and core as transistors at the corner under test.
 * The supply ramps from 0 V with en low and no operating point. While vdd_sw comes up after en
-* rises, bench switches hold the step counter at READY_AT (234) and the reset synchroniser at 11,
+* rises, bench switches hold the step counter at READY_AT (186) and the reset synchroniser at 11,
 * and let go before en_late rises; en_late must then clear both, so ready waits for calibration.
 * The forced states and their reset are read by benches/powerup_reset.sp, which stops 60 ns after
 * en_late rises; this deck would read ready against calibration and the trim code, but stops on

@@ -64,14 +64,14 @@ cloadn outn 0 2p
 * step[2:0] is bit_cycle[2:0] in the netlist, since SAR_START is a multiple of 8.
 vforce force 0 pwl(0 0 2u 0 2.001u 1 2.065u 1 2.066u 0)
 .model force_sw sw vt=0.5 vh=0 ron=500 roff=1e12
-sstep0 xctrl.x89.net5 0 force 0 force_sw
-sstep1 xctrl.x90.net5 vdd_sw force 0 force_sw
-sstep2 xctrl.x91.net5 0 force 0 force_sw
-sstep3 xctrl.x92.net5 vdd_sw force 0 force_sw
-sstep4 xctrl.x93.net5 0 force 0 force_sw
-sstep5 xctrl.x94.net5 vdd_sw force 0 force_sw
-sstep6 xctrl.x95.net5 vdd_sw force 0 force_sw
-sstep7 xctrl.x96.net5 vdd_sw force 0 force_sw
-ssync0 xctrl.x97.net5 vdd_sw force 0 force_sw
-ssync1 xctrl.x98.net5 vdd_sw force 0 force_sw
+sstep0 xctrl.x103.net5 0 force 0 force_sw
+sstep1 xctrl.x104.net5 vdd_sw force 0 force_sw
+sstep2 xctrl.x105.net5 0 force 0 force_sw
+sstep3 xctrl.x106.net5 vdd_sw force 0 force_sw
+sstep4 xctrl.x107.net5 vdd_sw force 0 force_sw
+sstep5 xctrl.x108.net5 vdd_sw force 0 force_sw
+sstep6 xctrl.x109.net5 0 force 0 force_sw
+sstep7 xctrl.x110.net5 vdd_sw force 0 force_sw
+ssync0 xctrl.x111.net5 vdd_sw force 0 force_sw
+ssync1 xctrl.x112.net5 vdd_sw force 0 force_sw
 

@@ -1,6 +1,6 @@
 cupchop powerup_reset bench: the controller's flip-flops forced into harmful states, then reset
 * The circuit of the power-up bench (benches/powerup_circuit.spice) run until 60 ns after en_late
-* rises. Bench switches hold the step counter at READY_AT (234) and the reset synchroniser at 11
+* rises. Bench switches hold the step counter at READY_AT (186) and the reset synchroniser at 11
 * while vdd_sw comes up, and let go 24 ns before en_late rises at tt. reset_cleared = 1 when all
 * ten flip-flops read 0 just before en_late rises, so the controller leaves reset from its reset
 * state; forced_ok = 1 when the states were held as planned and let go before en_late.
@@ -39,7 +39,7 @@ let step_low = (q0 gt half) + 2 * (q1 gt half) + 4 * (q2 gt half) + 8 * (q3 gt h
 let step_high = 16 * (q4 gt half) + 32 * (q5 gt half) + 64 * (q6 gt half) + 128 * (q7 gt half)
 let step_forced = step_low + step_high
 let sync_forced = (s0 gt half) * (s1 gt half)
-let forced_ok = (step_forced eq 234) * sync_forced * (t_release lt t_late)
+let forced_ok = (step_forced eq 186) * sync_forced * (t_release lt t_late)
 
 * states left as en_late rises
 let t_check = t_late - 0.1e-9

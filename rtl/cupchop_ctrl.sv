@@ -24,7 +24,7 @@ module cupchop_ctrl (
   localparam logic [7:0] SAR_END = SAR_START + 8'd48;
   localparam logic [7:0] RELEASE_1 = SAR_END;
   localparam logic [7:0] RELEASE_2 = RELEASE_1 + 8'd1;
-  localparam logic [7:0] READY_AT = RELEASE_2 + 8'd1 + 8'd144;
+  localparam logic [7:0] READY_AT = RELEASE_2 + 8'd1 + 8'd96;
 
   localparam logic [5:0] TRIM_RESET = 6'd32;
 

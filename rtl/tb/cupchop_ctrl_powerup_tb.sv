@@ -2,7 +2,7 @@
 // The gate-level netlist (scripts/synth_ctrl.sh, renamed cupchop_ctrl_gates by
 // rtl/tb/run_powerup_gates.sh) runs on the kit cells' Verilog models beside the RTL. Before each
 // wake the bench holds the ten flip-flops of benches/powerup_circuit.spice in the states that
-// benches/powerup.sp forces (step counter at its ready count 234, synchroniser at 11) while
+// benches/powerup.sp forces (step counter at its ready count 186, synchroniser at 11) while
 // en_late is low, and lets go 24 ns before en_late rises, as that deck does. en_late must then
 // have cleared them, and the wake must follow the RTL edge for edge: ready only after calibration
 // ends, at its edge, with the trim code of the SAR.
@@ -17,11 +17,11 @@ module cupchop_ctrl_powerup_tb;
   localparam realtime LET_GO = 24ns;
   localparam realtime HELD = 500ns;
 
-  // Wake sequence, as in rtl/tb/cupchop_ctrl_tb.sv: ready after 237 gated clock edges
-  localparam int READY_EDGE = 40 + 6 * 8 + 1 + 1 + 144 + 3;
+  // Wake sequence, as in rtl/tb/cupchop_ctrl_tb.sv: ready after 189 gated clock edges
+  localparam int READY_EDGE = 40 + 6 * 8 + 1 + 1 + 96 + 3;
   localparam int WAKE_EDGES = READY_EDGE + 24;
   localparam int TRIM_MID = 32;
-  localparam int FORCED_STEP = 234;
+  localparam int FORCED_STEP = 186;
 
   logic clk = 1'b0;
   logic en_late = 1'bx;

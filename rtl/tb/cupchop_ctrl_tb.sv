@@ -16,7 +16,7 @@ module cupchop_ctrl_tb;
   localparam int BIT_CYCLES = 8;
   localparam int LAST_DECISION = SAR_FIRST + SAR_BITS * BIT_CYCLES;
   localparam int RUN_FIRST = LAST_DECISION + 1;
-  localparam int READY_STEP = RUN_FIRST + 1 + 144;
+  localparam int READY_STEP = RUN_FIRST + 1 + 96;
 
   // Outputs after the n-th gated clock edge show step n - 3: two synchroniser flops, then the
   // output register.
