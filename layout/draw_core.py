@@ -4,75 +4,14 @@ Each block is a function that fills its own top cell and labels its ports on met
 main() writes one GDS a block under build/layout. Devices are PCell variants of the kit's
 SG13_dev library, created one at a time, and the wiring is plain rectangles.
 """
-import os
 import sys
 from pathlib import Path
 
-KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from draw_ota import ota
+from primitives import KIT_PYTHON, db, device, pin, place, rect, shift, track, via
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "build/layout"
-
-LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
-    "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
-    "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
-}
-PIN, LABEL = 2, 25
-
-# cut size, cut space, enclosure by the metals below and above
-CUTS = {
-    "Via1": (0.19, 0.22, 0.05), "Via2": (0.19, 0.22, 0.05), "Via3": (0.19, 0.22, 0.05),
-    "Via4": (0.19, 0.22, 0.05), "TopVia2": (0.9, 1.06, 0.5),
-}
-BELOW = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal3", "Via4": "Metal4", "TopVia2": "TopMetal1"}
-ABOVE = {"Via1": "Metal2", "Via2": "Metal3", "Via3": "Metal4", "Via4": "Metal5", "TopVia2": "TopMetal2"}
-
-
-def rect(cell, layer, x1, y1, x2, y2, trans=db.DCplxTrans()):
-    box = trans * db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    cell.shapes(cell.layout().layer(LAYERS[layer], 0)).insert(box)
-
-
-def pin(cell, layer, x1, y1, x2, y2, name):
-    box = db.DBox(x1, y1, x2, y2)
-    rect(cell, layer, x1, y1, x2, y2)
-    cell.shapes(cell.layout().layer(LAYERS[layer], PIN)).insert(box)
-    for purpose in (PIN, LABEL):
-        text = db.DText(name, db.DTrans(box.center().x, box.center().y))
-        cell.shapes(cell.layout().layer(LAYERS[layer], purpose)).insert(text)
-
-
-def via(cell, cut, x, y, columns=1, rows=1, trans=db.DCplxTrans()):
-    """An array of cuts centred on (x, y), with both metals enclosing it."""
-    size, space, enclosure = CUTS[cut]
-    pitch = size + space
-    width = columns * pitch - space
-    height = rows * pitch - space
-    left, bottom = x - width / 2, y - height / 2
-    for column in range(columns):
-        for row in range(rows):
-            cx, cy = left + column * pitch, bottom + row * pitch
-            rect(cell, cut, cx, cy, cx + size, cy + size, trans)
-    for metal in (BELOW[cut], ABOVE[cut]):
-        rect(cell, metal, left - enclosure, bottom - enclosure, left + width + enclosure,
-             bottom + height + enclosure, trans)
-
-
-def device(layout, name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def shift(x, y):
-    return db.DCplxTrans(1, 0, False, x, y)
-
-
-def place(cell, child, x, y):
-    cell.insert(db.DCellInstArray(child.cell_index(), shift(x, y)))
 
 
 # ---------------------------------------------------------------- choppers
@@ -149,10 +88,6 @@ def transmission_gate(cell, nmos, pmos, x, mirror, track, switches=CHOPPER_IN):
         rect(cell, "Via1", strip - 0.095, level - 0.095, strip + 0.095, level + 0.095, trans)
 
 
-def track(cell, layer, x1, x2, y):
-    rect(cell, layer, x1, y - TRACK_HALF, x2, y + TRACK_HALF)
-
-
 def switch_quad(layout, name, s, plates, inputs):
     """Four transmission gates with their wells, tap rows and signal tracks, gates unlabelled.
 
@@ -180,17 +115,17 @@ def switch_quad(layout, name, s, plates, inputs):
     # plate tracks, one a side
     plate, outer, inner_track = s.track_plate, s.track_outer, s.track_inner
     near, far = axis - 0.455, axis + 0.455
-    track(cell, "Metal2", left, near, plate)
-    track(cell, "Metal2", far, right, plate)
+    track(cell, "Metal2", left, near, plate, TRACK_HALF)
+    track(cell, "Metal2", far, right, plate, TRACK_HALF)
     pin(cell, "Metal2", left, plate - TRACK_HALF, left + 0.4, plate + TRACK_HALF, plates[0])
     pin(cell, "Metal2", right - 0.4, plate - TRACK_HALF, right, plate + TRACK_HALF, plates[1])
 
     # inputs
-    track(cell, "Metal2", left, axis + 0.1, outer)
+    track(cell, "Metal2", left, axis + 0.1, outer, TRACK_HALF)
     rect(cell, "Metal2", axis - 0.1, outer - TRACK_HALF, axis + 0.1, inner_track + TRACK_HALF)
-    track(cell, "Metal2", axis - 0.1, 2 * axis - inner + 0.3, inner_track)
-    track(cell, "Metal2", far, right, outer)
-    track(cell, "Metal2", inner - 0.3, near, inner_track)
+    track(cell, "Metal2", axis - 0.1, 2 * axis - inner + 0.3, inner_track, TRACK_HALF)
+    track(cell, "Metal2", far, right, outer, TRACK_HALF)
+    track(cell, "Metal2", inner - 0.3, near, inner_track, TRACK_HALF)
     bridge = axis - 0.6, axis + 0.6
     for x, y in ((bridge[1], outer), (bridge[0], inner_track)):
         rect(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -443,10 +378,9 @@ def cmfb(layout):
         turn = db.DCplxTrans(1, 270, False, columns[column] + 0.28, RESISTOR_Y + 0.5)
         cell.insert(db.DCellInstArray(resistor.cell_index(), turn))
 
-    # Sense gates. Each track stops at its last gate, so o1p and o1n share a level and
-    # pass vsg_ref 1.2 um away, along o1p's stretch only.
-    spans = {"o1p": (left, columns[1] + 0.145), "vsg_ref": (left, columns[3] + 0.145),
-             "o1n": (columns[4] - 0.145, right)}
+    # Sense gates. o1p and o1n share a level, each stopping at its own gate, and vsg_ref runs the
+    # whole width 1.2 um away so that both pass it over the same length.
+    spans = {"o1p": (left, columns[1] + 0.145), "vsg_ref": (left, right), "o1n": (columns[4] - 0.145, right)}
     for name, (x1, x2) in spans.items():
         level = GATE_TRACKS[name]
         rect(cell, "Metal3", x1, level - 0.15, x2, level + 0.15)
@@ -490,7 +424,7 @@ def cmfb(layout):
     return cell
 
 
-BLOCKS = {"chopper_in": chopper_in, "cap_array": cap_array, "chopper_fb": chopper_fb, "cmfb": cmfb}
+BLOCKS = {"chopper_in": chopper_in, "cap_array": cap_array, "chopper_fb": chopper_fb, "cmfb": cmfb, "ota": ota}
 
 # block, x offset (um) and magnification in the picture of the core
 PICTURE = [("cap_array", 0, 1), ("ota", 200, 1), ("chopper_in", 310, 3), ("chopper_fb", 360, 3), ("cmfb", 410, 2)]
@@ -534,7 +468,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    # draw_ota imports this module's helpers, so it is registered here rather than at the top
-    from draw_ota import ota
-    BLOCKS["ota"] = ota
     main(sys.argv[1:])

@@ -13,11 +13,10 @@ LAYOUT_BLOCKS := cap_array chopper_in chopper_fb cmfb ota
 LVS_TAPS_chopper_in := Rtapn vdd well ntap1 a=17.12p p=36.24u;Rtapp vss sub ptap1 a=17.12p p=36.24u
 LVS_TAPS_chopper_fb := Rtapn vdd well ntap1 a=13.04p p=28.08u;Rtapp vss sub ptap1 a=13.04p p=28.08u
 # the input pair sits in its own well on tail, and the kit's LVS keeps shorted dummies
-LVS_TAPS_ota := Rtapn vdd well ntap1 a=199p p=402u;Rtapt tail wellt ntap1 a=25.18p p=52.36u;\
-  Rtapp vss sub ptap1 a=199p p=402u;Mdsink vss vss vss sub sg13_lv_nmos w=2.4u l=5u;\
-  Mdpair tail tail tail wellt sg13_lv_pmos w=20u l=0.5u;Mddac ibdac ibdac ibdac well sg13_lv_pmos w=4u l=2u;\
-  Mdbn vbn vbn vbn well sg13_lv_pmos w=4u l=2u;Mdsl sl sl sl well sg13_lv_pmos w=4u l=2u;\
-  Mdsr sr sr sr well sg13_lv_pmos w=4u l=2u
+LVS_TAPS_ota := Rtapn vdd well ntap1 a=207p p=418u;Rtapt tail wellt ntap1 a=25.18p p=52.36u;\
+  Rtapp vss sub ptap1 a=207p p=418u;Mdsink vss vss vss sub sg13_lv_nmos w=2.4u l=5u;\
+  Mdpair tail tail tail wellt sg13_lv_pmos w=20u l=0.5u;Mdmirror vdd vdd vdd well sg13_lv_pmos w=24u l=2u;\
+  Mdpsc vdd vdd vdd well sg13_lv_pmos w=2u l=0.5u
 LVS_TAPS_cmfb := Rtapn vdd well ntap1 a=24.3p p=50.6u;Rtapp vss sub ptap1 a=24.3p p=50.6u;\
   Mdt1 vss vss vss sub sg13_lv_nmos w=0.6u l=5u;Mdt2 vss vss vss sub sg13_lv_nmos w=0.6u l=5u;\
   Mdn1 vss vss vss sub sg13_lv_nmos w=10u l=0.5u ng=2;Mdn2 vss vss vss sub sg13_lv_nmos w=10u l=0.5u ng=2
@@ -58,8 +57,10 @@ build/lvs/%.cdl: circuits/%.spice mk/layout.mk
 	  | awk -v taps='$(LVS_TAPS_$*)' '/^\.ends/ { n = split(taps, tap, "; *"); for (i = 1; i <= n; i++) print tap[i] } { print }' > $@
 
 # One thread each, one check at a time. The density rules are left out because they judge a
-# whole chip and fail on any small block.
+# whole chip and fail on any small block. The kit's LVS appends to its log in the run folder and
+# reads PASS from any earlier run there, so both run folders start empty.
 layout-check-%: build/lvs/%.cdl layout
+	rm -rf build/drc/$* build/lvs/$*
 	mkdir -p build/drc
 	$(PYTHON_EXE) $(KLAYOUT_TECH)/drc/run_drc.py --path=build/layout/$*.gds --topcell=$* --mp=1 \
 	  --no_density --run_dir=build/drc/$* > build/drc/$*.log 2>&1 || (tail -3 build/drc/$*.log; false)

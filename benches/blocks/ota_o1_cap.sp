@@ -71,10 +71,12 @@ let omega = 2*pi*1e6
 let c_o1p_ff = imag(1/v(o1p))/omega*1e15
 let c_o1n_ff = imag(-1/v(o1n))/omega*1e15
 let c_o1_ff = max(c_o1p_ff, c_o1n_ff)
+let c_o1_diff_ff = c_o1p_ff - c_o1n_ff
 echo "c_o1p_ff = $&c_o1p_ff"
 echo "c_o1n_ff = $&c_o1n_ff"
 if $failed = 0
   echo "c_o1_ff = $&c_o1_ff"
+  echo "c_o1_diff_ff = $&c_o1_diff_ff"
 end
 .endc
 .end
