@@ -2,10 +2,10 @@
 .subckt cmfb vdd vss o1p o1n vsg_ref vcmc vbn
 
 * tails, 1.5 uA each
-xnt1 s1 vbn vss vss sg13_lv_nmos w=0.6u l=5u
-xnt2 s2 vbn vss vss sg13_lv_nmos w=0.6u l=5u
-xnt3 s3 vbn vss vss sg13_lv_nmos w=0.6u l=5u
-xnt4 s4 vbn vss vss sg13_lv_nmos w=0.6u l=5u
+xnt1 s1 vbn vss vss sg13_lv_nmos w=3u l=5u
+xnt2 s2 vbn vss vss sg13_lv_nmos w=3u l=5u
+xnt3 s3 vbn vss vss sg13_lv_nmos w=3u l=5u
+xnt4 s4 vbn vss vss sg13_lv_nmos w=3u l=5u
 
 * sense pairs
 xnm1 vdd o1p s1 vss sg13_lv_nmos w=10u l=0.5u ng=2

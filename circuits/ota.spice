@@ -9,12 +9,14 @@ xpcn vcn ib vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xpdac ibdac ib vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 
 * sink and cascode gate bias (long replicas that track the sinks)
-xnbn1 vbn vbn vbm vss sg13_lv_nmos w=1.2u l=5u ng=2
-xnbn2 vbm vbn vss vss sg13_lv_nmos w=1.2u l=5u ng=2
-xncn1 vcn vcn vcm1 vss sg13_lv_nmos w=0.5u l=6u
-xncn2 vcm1 vcn vss vss sg13_lv_nmos w=0.5u l=6u
-xncp vcp vbn vss vss sg13_lv_nmos w=0.6u l=5u
-xpcp vcp vcp vdd vdd sg13_lv_pmos w=1.4u l=2u
+* The sinks, this diode, xncp and the CMFB tails all sit at one current density, five times wider
+* than the first cut, so the sinks need 0.2 V rather than 0.32 V at ss, 110 C.
+xnbn1 vbn vbn vbm vss sg13_lv_nmos w=6u l=5u ng=2
+xnbn2 vbm vbn vss vss sg13_lv_nmos w=6u l=5u ng=2
+xncn1 vcn vcn vcm1 vss sg13_lv_nmos w=1.2u l=6u
+xncn2 vcm1 vcn vss vss sg13_lv_nmos w=1.2u l=6u
+xncp vcp vbn vss vss sg13_lv_nmos w=3u l=5u
+xpcp vcp vcp vdd vdd sg13_lv_pmos w=1.1u l=2u
 
 * standby
 xpoff1 ib bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -26,17 +28,17 @@ xnoff2 vcn bias_enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpin1 fl vgp tail tail sg13_lv_pmos w=120u l=0.5u ng=12
 xpin2 fr vgn tail tail sg13_lv_pmos w=120u l=0.5u ng=12
 
-* folding sinks, 15 uA, l=5u to keep their noise and offset low
-xnsk1 fl vbn vss vss sg13_lv_nmos w=6u l=5u ng=10
-xnsk2 fr vbn vss vss sg13_lv_nmos w=6u l=5u ng=10
+* folding sinks, 15 uA, l=5u to keep their noise and offset low, wide for a low Vdsat
+xnsk1 fl vbn vss vss sg13_lv_nmos w=29.5u l=5u ng=10
+xnsk2 fr vbn vss vss sg13_lv_nmos w=29.5u l=5u ng=10
 
-* NMOS cascodes, moderate inversion so fl tracks the bias over temperature
-xncs1 o1n vcn fl vss sg13_lv_nmos w=6u l=2u ng=2
-xncs2 o1p vcn fr vss sg13_lv_nmos w=6u l=2u ng=2
+* NMOS cascodes, weak inversion for headroom at ss, 110 C; l=3u for 60 dB there
+xncs1 o1n vcn fl vss sg13_lv_nmos w=32u l=3u ng=4
+xncs2 o1p vcn fr vss sg13_lv_nmos w=32u l=3u ng=4
 
-* PMOS cascodes, weak inversion for headroom at ff_hot
-xpcs1 o1n vcp sl vdd sg13_lv_pmos w=9u l=0.3u ng=3
-xpcs2 o1p vcp sr vdd sg13_lv_pmos w=9u l=0.3u ng=3
+* PMOS cascodes, weak inversion for headroom at ff, 110 C
+xpcs1 o1n vcp sl vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xpcs2 o1p vcp sr vdd sg13_lv_pmos w=20u l=0.5u ng=4
 
 * PMOS sources: 2.4 uA fixed, about 1.1 uA from the CMFB
 xpsf1 sl ib vdd vdd sg13_lv_pmos w=20u l=2u ng=5

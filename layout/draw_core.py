@@ -292,6 +292,7 @@ CMFB_PITCH = 4.06
 CMFB_COLUMNS = [None, ("o1p", "vdd"), ("vsg_ref", "vcmc"), ("vsg_ref", "vcmc"), ("o1n", "vdd"), None]
 CMFB_RESISTORS = (1, 3)  # left columns of r1 and r2
 CMFB_MARGIN = 2.0
+CMFB_TAIL = (3.0, 5.0)  # tail width and length (um)
 LONG_PITCH = 0.88  # finger pitch at l = 0.5 um
 SENSE_STRIPS = (0.15, 1.03, 1.91)
 SENSE_GATE_X = (0.34, 1.72)
@@ -317,14 +318,20 @@ def poly_contact(cell, x, y, via1=True):
         rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
+def tail_gate_x(x):
+    """Gate contact of the tail under column x; the tail with its gate bar beside it is centred on x."""
+    return x + (CMFB_TAIL[0] + 0.78) / 2 - 0.25
+
+
 def cmfb_tail(cell, tail, x, dummy):
     """A long tail turned upright under column x: drain on top, source down to the tie."""
-    cell.insert(db.DCellInstArray(tail.cell_index(), db.DCplxTrans(1, 90, False, x + 0.3, TAIL_Y)))
-    rect(cell, "GatPoly", x + 0.4, TAIL_GATE_Y - 0.22, x + 1.0, TAIL_GATE_Y + 0.22)
-    poly_contact(cell, x + 0.76, TAIL_GATE_Y, via1=not dummy)
+    contact = tail_gate_x(x)
+    cell.insert(db.DCellInstArray(tail.cell_index(), db.DCplxTrans(1, 90, False, contact - 0.35, TAIL_Y)))
+    rect(cell, "GatPoly", contact - 0.25, TAIL_GATE_Y - 0.22, contact + 0.25, TAIL_GATE_Y + 0.22)
+    poly_contact(cell, contact, TAIL_GATE_Y, via1=not dummy)
     rect(cell, "Metal1", x - 0.3, 0.5, x + 0.3, TAIL_Y + 0.23)
     if dummy:
-        rect(cell, "Metal1", x - 0.3, TAIL_Y, x + 0.92, TAIL_Y + 5.68)
+        rect(cell, "Metal1", x - 0.3, TAIL_Y, contact + 0.16, TAIL_Y + 5.68)
 
 
 def cmfb_sense(cell, sense, x, gate, drain):
@@ -358,7 +365,7 @@ def cmfb_sense(cell, sense, x, gate, drain):
 
 def cmfb(layout):
     cell = layout.create_cell("cmfb")
-    tail = device(layout, "nmos", w="0.6u", l="5u")
+    tail = device(layout, "nmos", w=f"{CMFB_TAIL[0]:g}u", l=f"{CMFB_TAIL[1]:g}u")
     sense = device(layout, "nmos", w="10u", l="0.5u", ng="2")
     diode = device(layout, "pmos", w="5u", l="0.5u", ng="10")
     resistor = device(layout, "rhigh", w="0.5u", l="3.5u")
@@ -370,7 +377,7 @@ def cmfb(layout):
         cmfb_sense(cell, sense, x, *(nets or (None, None)))
 
     # tails' gates
-    rect(cell, "Metal2", left, TAIL_GATE_Y - 0.2, columns[-2] + 1.0, TAIL_GATE_Y + 0.2)
+    rect(cell, "Metal2", left, TAIL_GATE_Y - 0.2, tail_gate_x(columns[-2]) + 0.2, TAIL_GATE_Y + 0.2)
     pin(cell, "Metal2", left, TAIL_GATE_Y - 0.2, left + 0.4, TAIL_GATE_Y + 0.2, "vbn")
 
     # degeneration, contacts on the source lines of the pair

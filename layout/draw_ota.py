@@ -16,13 +16,13 @@ SIZES = {
     "psf": (5, 4.0, 2.0),
     "psc": (4, 0.5, 0.5),
     "pin": (12, 10.0, 0.5),
-    "nsk": (10, 0.6, 5.0),
-    "ncs": (2, 3.0, 2.0),
-    "pcs": (3, 3.0, 0.3),
-    "nbn": (2, 0.6, 5.0),
-    "ncn": (1, 0.5, 6.0),
-    "ncp": (1, 0.6, 5.0),
-    "pcp": (1, 1.4, 2.0),
+    "nsk": (10, 2.95, 5.0),
+    "ncs": (4, 8.0, 3.0),
+    "pcs": (4, 5.0, 0.5),
+    "nbn": (2, 3.0, 5.0),
+    "ncn": (1, 1.2, 6.0),
+    "ncp": (1, 3.0, 5.0),
+    "pcp": (1, 1.1, 2.0),
     "poff": (1, 0.5, 0.13),
     "noff": (1, 0.5, 0.13),
     "nrst": (1, 1.0, 0.13),
@@ -55,7 +55,7 @@ RISERS = {
     "vcp": [("ncp", "right", 0.75)],
     "vcn": [("ncn", "left", -0.75)],
     "ib": [("poff", "left", -0.6)],
-    "vcmc": [("poff", "right", 0.6)],
+    "vcmc": [("poff", "right", 1.4)],
     "vdd": [("edge", "left", 1.0), ("edge", "right", -1.0)],
     "vss": [("edge", "left", 1.0), ("edge", "right", -1.0)],
 }
@@ -98,13 +98,15 @@ def check_sizes():
 class Segment:
     """One PCell with a net on every strip and every gate; a finger on one net throughout is a dummy."""
 
-    def __init__(self, name, kind, stem, strips, gates, island=False):
+    def __init__(self, name, kind, stem, strips, gates, island=False, top=False):
         assert len(strips) == len(gates) + 1, name
         self.name, self.kind, self.strips, self.gates, self.island = name, kind, strips, gates, island
         _, self.width, self.length = SIZES[stem]
         self.pitch = self.length + 0.38
         self.size = len(gates) * self.pitch + 0.3
         self.left = 0.0
+        self.top = top  # strips level with those of the row's widest device, gates lower
+        self.bottom = 0.0
 
     def strip_x(self, k):
         return self.left + 0.15 + k * self.pitch
@@ -215,6 +217,8 @@ class Row:
         gate, strip = TRACKS[name]
         self.levels = {"gate": [level.split() for level in gate], "strip": [level.split() for level in strip]}
         self.active = max(s.width for s in segments)
+        for item in segments:
+            item.bottom = self.active - item.width if item.top else 0.0
         x = 0.0
         for index, item in enumerate(segments):
             if index:
@@ -293,11 +297,13 @@ def small_rows():
     ncs = alternating("fl", "o1n", "vcn", count["ncs"])
     pcs = alternating("sl", "o1n", "vcp", count["pcs"])
     sources = split("psc", {"A": ("sl", "vcmc"), "B": ("sr", "vcmc")})
+    # The reset devices sit at their rows' strip edge, so that their o1n and o1p straps, side by
+    # side 0.51 um apart, stay short.
     nmos = [
         Segment("nbn", N, "nbn", *stack("vbn", "vbm", "vss", "vbn", count["nbn"])),
         Segment("ncp", N, "ncp", *alternating("vss", "vcp", "vbn", count["ncp"])),
         Segment("ncs1", N, "ncs", *ncs),
-        Segment("nrst", N, "nrst", *alternating("o1n", "o1p", "o1r", count["nrst"])),
+        Segment("nrst", N, "nrst", *alternating("o1n", "o1p", "o1r", count["nrst"]), top=True),
         Segment("ncs2", N, "ncs", mirrored(ncs[0]), ncs[1]),
         Segment("ncn", N, "ncn", *stack("vcn", "vcm1", "vss", "vcn", count["ncn"])),
         Segment("noff", N, "noff", ["vbn", "vss", "vcn"], ["bias_enb"] * 2),
@@ -306,7 +312,7 @@ def small_rows():
         Segment("pcp", P, "pcp", *alternating("vdd", "vcp", "vcp", count["pcp"])),
         *guarded("psc_left", P, "psc", sources[0], "vdd"),
         Segment("pcs1", P, "pcs", *pcs),
-        Segment("prst", P, "prst", *alternating("o1n", "o1p", "o1rb", count["prst"])),
+        Segment("prst", P, "prst", *alternating("o1n", "o1p", "o1rb", count["prst"]), top=True),
         Segment("pcs2", P, "pcs", mirrored(pcs[0]), pcs[1]),
         *guarded("psc_right", P, "psc", sources[1], "vdd"),
         Segment("poff", P, "poff", ["ib", "vdd", "vcmc"], ["bias_en"] * 2),
@@ -407,21 +413,23 @@ class Block:
         trans = row.trans
         tap_local = abs(self.neighbour_tap(row).centre - row.base)
         for s in row.segments:
-            self.cell.insert(db.DCellInstArray(s.cell(self.layout).cell_index(), trans * shift(s.left, 0)))
+            place_at = trans * shift(s.left, s.bottom)
+            self.cell.insert(db.DCellInstArray(s.cell(self.layout).cell_index(), place_at))
             self.gates(row, s, trans)
+            edge = s.bottom + s.width
             for k, net in enumerate(s.strips):
                 x = s.strip_x(k)
                 if net == row.supply:
-                    rect(self.cell, "Metal1", x - 0.105, s.width - 0.1, x + 0.105, tap_local, trans)
+                    rect(self.cell, "Metal1", x - 0.105, edge - 0.1, x + 0.105, tap_local, trans)
                     continue
                 # The strap also gives a narrow device's inner strip its Metal1 area (M1.d).
-                rect(self.cell, "Metal1", x - 0.105, s.width - 0.1, x + 0.105, s.width + STRAP_Y, trans)
+                rect(self.cell, "Metal1", x - 0.105, edge - 0.1, x + 0.105, edge + STRAP_Y, trans)
                 if net in self.internal:
                     continue
                 level = row.level_of("strip", net, x)
                 y = row.track_y("strip", level)
-                via(self.cell, "Via1", x, s.width + STRAP_Y, trans=trans)
-                rect(self.cell, "Metal2", x - 0.1, s.width + STRAP_Y, x + 0.1, y, trans)
+                via(self.cell, "Via1", x, edge + STRAP_Y, trans=trans)
+                rect(self.cell, "Metal2", x - 0.1, edge + STRAP_Y, x + 0.1, y, trans)
                 via(self.cell, "Via2", x, y, trans=trans)
                 self.pieces.setdefault((row, "strip", level, net), []).append(x)
 
@@ -430,7 +438,7 @@ class Block:
         index = 0
         while index < fingers:
             if s.dummy(index):
-                self.dummy_gate(s, index, trans)
+                self.dummy_gate(s, index, trans * shift(0, s.bottom))
                 index += 1
                 continue
             last = index
@@ -441,16 +449,17 @@ class Block:
                 contacts = [(left + right) / 2]
             else:
                 contacts = [sum(s.finger_edges(i)) / 2 for i in range(index + 1, last, 6)]
-            rect(self.cell, "GatPoly", left, GATE_Y - 0.22, right, -0.18, trans)
+            device_trans = trans * shift(0, s.bottom)
+            rect(self.cell, "GatPoly", left, GATE_Y - 0.22, right, -0.18, device_trans)
             net = s.gates[index]
             for x in contacts:
                 level = row.level_of("gate", net, x)
                 y = row.track_y("gate", level)
-                rect(self.cell, "GatPoly", x - 0.15, GATE_Y - 0.22, x + 0.15, -0.18, trans)
-                rect(self.cell, "Cont", x - 0.08, GATE_Y - 0.08, x + 0.08, GATE_Y + 0.08, trans)
-                via(self.cell, "Via1", x, GATE_Y, trans=trans)
-                rect(self.cell, "Metal1", x - 0.145, GATE_Y - 0.19, x + 0.145, GATE_Y + 0.19, trans)
-                rect(self.cell, "Metal2", x - 0.1, y, x + 0.1, GATE_Y, trans)
+                rect(self.cell, "GatPoly", x - 0.15, GATE_Y - 0.22, x + 0.15, -0.18, device_trans)
+                rect(self.cell, "Cont", x - 0.08, GATE_Y - 0.08, x + 0.08, GATE_Y + 0.08, device_trans)
+                via(self.cell, "Via1", x, GATE_Y, trans=device_trans)
+                rect(self.cell, "Metal1", x - 0.145, GATE_Y - 0.19, x + 0.145, GATE_Y + 0.19, device_trans)
+                rect(self.cell, "Metal2", x - 0.1, y, x + 0.1, s.bottom + GATE_Y, trans)
                 via(self.cell, "Via2", x, y, trans=trans)
                 self.pieces.setdefault((row, "gate", level, net), []).append(x)
             index = last + 1

@@ -14,11 +14,11 @@ LVS_TAPS_chopper_in := Rtapn vdd well ntap1 a=17.12p p=36.24u;Rtapp vss sub ptap
 LVS_TAPS_chopper_fb := Rtapn vdd well ntap1 a=13.04p p=28.08u;Rtapp vss sub ptap1 a=13.04p p=28.08u
 # the input pair sits in its own well on tail, and the kit's LVS keeps shorted dummies
 LVS_TAPS_ota := Rtapn vdd well ntap1 a=207p p=418u;Rtapt tail wellt ntap1 a=25.18p p=52.36u;\
-  Rtapp vss sub ptap1 a=207p p=418u;Mdsink vss vss vss sub sg13_lv_nmos w=2.4u l=5u;\
+  Rtapp vss sub ptap1 a=207p p=418u;Mdsink vss vss vss sub sg13_lv_nmos w=11.8u l=5u;\
   Mdpair tail tail tail wellt sg13_lv_pmos w=20u l=0.5u;Mdmirror vdd vdd vdd well sg13_lv_pmos w=24u l=2u;\
   Mdpsc vdd vdd vdd well sg13_lv_pmos w=2u l=0.5u
 LVS_TAPS_cmfb := Rtapn vdd well ntap1 a=24.3p p=50.6u;Rtapp vss sub ptap1 a=24.3p p=50.6u;\
-  Mdt1 vss vss vss sub sg13_lv_nmos w=0.6u l=5u;Mdt2 vss vss vss sub sg13_lv_nmos w=0.6u l=5u;\
+  Mdt1 vss vss vss sub sg13_lv_nmos w=3u l=5u;Mdt2 vss vss vss sub sg13_lv_nmos w=3u l=5u;\
   Mdn1 vss vss vss sub sg13_lv_nmos w=10u l=0.5u ng=2;Mdn2 vss vss vss sub sg13_lv_nmos w=10u l=0.5u ng=2
 
 .PHONY: layout layout-check layout-rules extracted

@@ -5,8 +5,8 @@ cmfb common-mode transconductance testbench
 * drives two copies of the OTA's CMFB-fed PMOS sources with their drains 0.3 V below vdd.
 vvdd vdd 0 {vdd}
 ibn vdd vbn 1.5u
-xnbn1 vbn vbn vbm 0 sg13_lv_nmos w=1.2u l=5u ng=2
-xnbn2 vbm vbn 0 0 sg13_lv_nmos w=1.2u l=5u ng=2
+xnbn1 vbn vbn vbm 0 sg13_lv_nmos w=6u l=5u ng=2
+xnbn2 vbm vbn 0 0 sg13_lv_nmos w=6u l=5u ng=2
 xpv vsg_ref vsg_ref vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 ivsg vsg_ref 0 3.75u
 
