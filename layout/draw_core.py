@@ -4,75 +4,14 @@ Each block is a function that fills its own top cell and labels its ports on met
 main() writes one GDS a block under build/layout. Devices are PCell variants of the kit's
 SG13_dev library, created one at a time, and the wiring is plain rectangles.
 """
-import os
 import sys
 from pathlib import Path
 
-KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from draw_ota import ota
+from primitives import KIT_PYTHON, db, device, pin, place, rect, shift, track, via
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "build/layout"
-
-LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
-    "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
-    "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
-}
-PIN, LABEL = 2, 25
-
-# cut size, cut space, enclosure by the metals below and above
-CUTS = {
-    "Via1": (0.19, 0.22, 0.05), "Via2": (0.19, 0.22, 0.05), "Via3": (0.19, 0.22, 0.05),
-    "Via4": (0.19, 0.22, 0.05), "TopVia2": (0.9, 1.06, 0.5),
-}
-BELOW = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal3", "Via4": "Metal4", "TopVia2": "TopMetal1"}
-ABOVE = {"Via1": "Metal2", "Via2": "Metal3", "Via3": "Metal4", "Via4": "Metal5", "TopVia2": "TopMetal2"}
-
-
-def rect(cell, layer, x1, y1, x2, y2, trans=db.DCplxTrans()):
-    box = trans * db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    cell.shapes(cell.layout().layer(LAYERS[layer], 0)).insert(box)
-
-
-def pin(cell, layer, x1, y1, x2, y2, name):
-    box = db.DBox(x1, y1, x2, y2)
-    rect(cell, layer, x1, y1, x2, y2)
-    cell.shapes(cell.layout().layer(LAYERS[layer], PIN)).insert(box)
-    for purpose in (PIN, LABEL):
-        text = db.DText(name, db.DTrans(box.center().x, box.center().y))
-        cell.shapes(cell.layout().layer(LAYERS[layer], purpose)).insert(text)
-
-
-def via(cell, cut, x, y, columns=1, rows=1, trans=db.DCplxTrans()):
-    """An array of cuts centred on (x, y), with both metals enclosing it."""
-    size, space, enclosure = CUTS[cut]
-    pitch = size + space
-    width = columns * pitch - space
-    height = rows * pitch - space
-    left, bottom = x - width / 2, y - height / 2
-    for column in range(columns):
-        for row in range(rows):
-            cx, cy = left + column * pitch, bottom + row * pitch
-            rect(cell, cut, cx, cy, cx + size, cy + size, trans)
-    for metal in (BELOW[cut], ABOVE[cut]):
-        rect(cell, metal, left - enclosure, bottom - enclosure, left + width + enclosure,
-             bottom + height + enclosure, trans)
-
-
-def device(layout, name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def shift(x, y):
-    return db.DCplxTrans(1, 0, False, x, y)
-
-
-def place(cell, child, x, y):
-    cell.insert(db.DCellInstArray(child.cell_index(), shift(x, y)))
 
 
 # ---------------------------------------------------------------- choppers
@@ -149,10 +88,6 @@ def transmission_gate(cell, nmos, pmos, x, mirror, track, switches=CHOPPER_IN):
         rect(cell, "Via1", strip - 0.095, level - 0.095, strip + 0.095, level + 0.095, trans)
 
 
-def track(cell, layer, x1, x2, y):
-    rect(cell, layer, x1, y - TRACK_HALF, x2, y + TRACK_HALF)
-
-
 def switch_quad(layout, name, s, plates, inputs):
     """Four transmission gates with their wells, tap rows and signal tracks, gates unlabelled.
 
@@ -180,17 +115,17 @@ def switch_quad(layout, name, s, plates, inputs):
     # plate tracks, one a side
     plate, outer, inner_track = s.track_plate, s.track_outer, s.track_inner
     near, far = axis - 0.455, axis + 0.455
-    track(cell, "Metal2", left, near, plate)
-    track(cell, "Metal2", far, right, plate)
+    track(cell, "Metal2", left, near, plate, TRACK_HALF)
+    track(cell, "Metal2", far, right, plate, TRACK_HALF)
     pin(cell, "Metal2", left, plate - TRACK_HALF, left + 0.4, plate + TRACK_HALF, plates[0])
     pin(cell, "Metal2", right - 0.4, plate - TRACK_HALF, right, plate + TRACK_HALF, plates[1])
 
     # inputs
-    track(cell, "Metal2", left, axis + 0.1, outer)
+    track(cell, "Metal2", left, axis + 0.1, outer, TRACK_HALF)
     rect(cell, "Metal2", axis - 0.1, outer - TRACK_HALF, axis + 0.1, inner_track + TRACK_HALF)
-    track(cell, "Metal2", axis - 0.1, 2 * axis - inner + 0.3, inner_track)
-    track(cell, "Metal2", far, right, outer)
-    track(cell, "Metal2", inner - 0.3, near, inner_track)
+    track(cell, "Metal2", axis - 0.1, 2 * axis - inner + 0.3, inner_track, TRACK_HALF)
+    track(cell, "Metal2", far, right, outer, TRACK_HALF)
+    track(cell, "Metal2", inner - 0.3, near, inner_track, TRACK_HALF)
     bridge = axis - 0.6, axis + 0.6
     for x, y in ((bridge[1], outer), (bridge[0], inner_track)):
         rect(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -357,6 +292,7 @@ CMFB_PITCH = 4.06
 CMFB_COLUMNS = [None, ("o1p", "vdd"), ("vsg_ref", "vcmc"), ("vsg_ref", "vcmc"), ("o1n", "vdd"), None]
 CMFB_RESISTORS = (1, 3)  # left columns of r1 and r2
 CMFB_MARGIN = 2.0
+CMFB_TAIL = (3.0, 5.0)  # tail width and length (um)
 LONG_PITCH = 0.88  # finger pitch at l = 0.5 um
 SENSE_STRIPS = (0.15, 1.03, 1.91)
 SENSE_GATE_X = (0.34, 1.72)
@@ -382,14 +318,20 @@ def poly_contact(cell, x, y, via1=True):
         rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
+def tail_gate_x(x):
+    """Gate contact of the tail under column x; the tail with its gate bar beside it is centred on x."""
+    return x + (CMFB_TAIL[0] + 0.78) / 2 - 0.25
+
+
 def cmfb_tail(cell, tail, x, dummy):
     """A long tail turned upright under column x: drain on top, source down to the tie."""
-    cell.insert(db.DCellInstArray(tail.cell_index(), db.DCplxTrans(1, 90, False, x + 0.3, TAIL_Y)))
-    rect(cell, "GatPoly", x + 0.4, TAIL_GATE_Y - 0.22, x + 1.0, TAIL_GATE_Y + 0.22)
-    poly_contact(cell, x + 0.76, TAIL_GATE_Y, via1=not dummy)
+    contact = tail_gate_x(x)
+    cell.insert(db.DCellInstArray(tail.cell_index(), db.DCplxTrans(1, 90, False, contact - 0.35, TAIL_Y)))
+    rect(cell, "GatPoly", contact - 0.25, TAIL_GATE_Y - 0.22, contact + 0.25, TAIL_GATE_Y + 0.22)
+    poly_contact(cell, contact, TAIL_GATE_Y, via1=not dummy)
     rect(cell, "Metal1", x - 0.3, 0.5, x + 0.3, TAIL_Y + 0.23)
     if dummy:
-        rect(cell, "Metal1", x - 0.3, TAIL_Y, x + 0.92, TAIL_Y + 5.68)
+        rect(cell, "Metal1", x - 0.3, TAIL_Y, contact + 0.16, TAIL_Y + 5.68)
 
 
 def cmfb_sense(cell, sense, x, gate, drain):
@@ -423,7 +365,7 @@ def cmfb_sense(cell, sense, x, gate, drain):
 
 def cmfb(layout):
     cell = layout.create_cell("cmfb")
-    tail = device(layout, "nmos", w="0.6u", l="5u")
+    tail = device(layout, "nmos", w=f"{CMFB_TAIL[0]:g}u", l=f"{CMFB_TAIL[1]:g}u")
     sense = device(layout, "nmos", w="10u", l="0.5u", ng="2")
     diode = device(layout, "pmos", w="5u", l="0.5u", ng="10")
     resistor = device(layout, "rhigh", w="0.5u", l="3.5u")
@@ -435,7 +377,7 @@ def cmfb(layout):
         cmfb_sense(cell, sense, x, *(nets or (None, None)))
 
     # tails' gates
-    rect(cell, "Metal2", left, TAIL_GATE_Y - 0.2, columns[-2] + 1.0, TAIL_GATE_Y + 0.2)
+    rect(cell, "Metal2", left, TAIL_GATE_Y - 0.2, tail_gate_x(columns[-2]) + 0.2, TAIL_GATE_Y + 0.2)
     pin(cell, "Metal2", left, TAIL_GATE_Y - 0.2, left + 0.4, TAIL_GATE_Y + 0.2, "vbn")
 
     # degeneration, contacts on the source lines of the pair
@@ -443,10 +385,9 @@ def cmfb(layout):
         turn = db.DCplxTrans(1, 270, False, columns[column] + 0.28, RESISTOR_Y + 0.5)
         cell.insert(db.DCellInstArray(resistor.cell_index(), turn))
 
-    # Sense gates. Each track stops at its last gate, so o1p and o1n share a level and
-    # pass vsg_ref 1.2 um away, along o1p's stretch only.
-    spans = {"o1p": (left, columns[1] + 0.145), "vsg_ref": (left, columns[3] + 0.145),
-             "o1n": (columns[4] - 0.145, right)}
+    # Sense gates. o1p and o1n share a level, each stopping at its own gate, and vsg_ref runs the
+    # whole width 1.2 um away so that both pass it over the same length.
+    spans = {"o1p": (left, columns[1] + 0.145), "vsg_ref": (left, right), "o1n": (columns[4] - 0.145, right)}
     for name, (x1, x2) in spans.items():
         level = GATE_TRACKS[name]
         rect(cell, "Metal3", x1, level - 0.15, x2, level + 0.15)
@@ -490,7 +431,7 @@ def cmfb(layout):
     return cell
 
 
-BLOCKS = {"chopper_in": chopper_in, "cap_array": cap_array, "chopper_fb": chopper_fb, "cmfb": cmfb}
+BLOCKS = {"chopper_in": chopper_in, "cap_array": cap_array, "chopper_fb": chopper_fb, "cmfb": cmfb, "ota": ota}
 
 # block, x offset (um) and magnification in the picture of the core
 PICTURE = [("cap_array", 0, 1), ("ota", 200, 1), ("chopper_in", 310, 3), ("chopper_fb", 360, 3), ("cmfb", 410, 2)]
@@ -534,7 +475,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    # draw_ota imports this module's helpers, so it is registered here rather than at the top
-    from draw_ota import ota
-    BLOCKS["ota"] = ota
     main(sys.argv[1:])
