@@ -22,10 +22,11 @@ vsrcn srcn 0 pwl(0 {vcm-vin1/2} 32.5u {vcm-vin1/2} 32.505u {vcm})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
-* 8 MHz clock with 4 ns edges through 50 ohm, crossing vdd/2 where a sine would
-* The controller's adc_bridge reads its input only at accepted time points, so the edges must
-* be breakpoints: with a sine the chopper half periods came out 1000 ns -14.5 to +17.7 ns.
-vclk clksrc 0 pulse(0 {vdd} 29.25n 4n 4n 58.5n 125n)
+* 8 MHz clock with 1 ns edges through 50 ohm, crossing vdd/2 where a sine would
+* The controller's adc_bridge reads its input only at accepted time points. An edge's end is a
+* breakpoint, so each crossing is read at most 0.5 ns late. A sine left the chopper half periods
+* 1000 ns -14.5 to +17.7 ns, and 4 ns edges still moved some by 1.2 ns.
+vclk clksrc 0 pulse(0 {vdd} 30.75n 1n 1n 61.5n 125n)
 rclk clksrc clk 50
 ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd} 31u {vdd} 31.001u 0 36u 0 36.001u {vdd})
 ren ensrc en 50

@@ -18,7 +18,7 @@ rsrcp srcp inp 50
 rsrcn srcn inn 50
 
 * clock edges are breakpoints, as in the gain bench
-vclk clksrc 0 pulse(0 {vdd} 29.25n 4n 4n 58.5n 125n)
+vclk clksrc 0 pulse(0 {vdd} 30.75n 1n 1n 61.5n 125n)
 rclk clksrc clk 50
 ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
 ren ensrc en 50
