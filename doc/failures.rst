@@ -61,7 +61,9 @@ First-stage DC gain at ss_hot
 
 G1's DC gain is 58.3 dB at ss_hot against 60 dB in the budget. The lv NMOS has an Early
 voltage of about 1 to 2 V in weak inversion, even at 4 um, so the NMOS cascode side sets the
-gain. Not fixed yet. The gain rows measure the effect directly.
+gain. Fixed with the headroom repair (see 'Headroom of G1's output stacks'), which gives the
+NMOS cascodes 3 um and 50 mV or more above Vdsat: ``blk_g1`` reads 60.6 to 64.9 dB over the four
+corners on the schematic (``signoff sim``), 60.6 dB at ss_hot. The ``g1_gain`` row holds it.
 
 Bench run time
 --------------
@@ -352,3 +354,48 @@ Fixed in the model by measuring G2's gate capacitance in the model bench and loa
 and Cc in series with the gate. The chopper term then falls below 1e-14 at every corner, and
 the gain error to 0.016 to 0.151 % (``signoff sim`` of the model bench at the four corners,
 extracted core).
+
+Chopper edges from a sine clock
+-------------------------------
+
+The benches drove the clock pin with an 8 MHz sine (see 'Bench run time'). The controller's
+``adc_bridge`` reads its input only at accepted time points, so each clock edge reached the
+controller one time step late, 12 to 19 ns with the 20 ns step limit and different every cycle.
+In the CI records the chopper half periods were 1000 ns -14.5 to +17.7 ns, and a residual G1
+offset left a part of itself in the output mean that changed from run to run, 1 to 4 uV
+input-referred, the size of every offset figure.
+
+The wake and gain post scripts now fail when a chopper half period after ``ready`` is off 1000 ns
+by more than 1 ns. Two tt wakes with the resized G1 (``signoff sim``, schematic) failed it with the
+sine, at 12.95 and 18.43 ns. A pulse source with 1 ns edges read 0.04 ns on one of them, but its
+corners restart the time step 32 times a microsecond (37 713 time points against 25 192), and in
+the extracted tt runs every wake and gain record failed the check on one edge at 30.4 us, 1.3 ns
+late: ngspice had taken a 2 ns step from the pulse's first corner over its second. Pulses with
+4 ns edges failed the same way (1.2 ns).
+
+The benches now make the clock with XSPICE: a ``d_osc`` oscillator at 8 MHz, whose transitions
+are event times that the simulator lands on, into a ``dac_bridge`` with 1 ns edges and the 50 ohm
+to the pin. The extracted tt wake at vcm 0.3 V, sample 1, read 0.04 ns, the same offset and ripple
+as with the pulse (0.302 against 0.300 uV, 10.71 against 10.69 mV pp), in 23 976 time points
+against 31 913 with the pulse (manual ngspice runs of the deck that ``signoff sim`` wrote).
+
+Headroom of G1's output stacks
+------------------------------
+
+At the o1 common mode the first sizing left the devices of G1's output stacks 7.7 to 22.9 mV
+above Vdsat over the four corners with 8 mismatch samples (``ota_offset``, extracted ota), with
+the sinks at 0.32 V of Vdsat at ss_hot and the PMOS cascode and sources under 25 mV at ff_hot.
+Mismatch, the trim current or any o1 swing then put a device in triode, and G1 read 53.5 dB at
+ff_hot. The o1 common mode is G2's input Vsg below vdd, 0.37 V at ff_hot, and the kit's PMOS
+keeps at least 135 mV of Vdsat at 110 C even in deep weak inversion, so two PMOS devices with
+50 mV each cannot fit there. The benches also took vsg_ref from a formula that put o1 at 0.97 V
+at ff_hot, where the replica gives 0.95 V.
+
+Fixed by halving G2's input pair and the vsg_ref replica at the same density (o1 at 0.87 V at
+ff_hot, 0.54 V at ss_hot), by making the sinks and every device on their bias line (the vbn
+diode, the PMOS cascode's bias sink and the CMFB tails) five times wider at the same current
+(Vdsat 0.20 V at ss_hot), and by NMOS cascodes of 32/3 um and PMOS cascodes of 20/0.5 um. A
+first try that also widened the CMFB-set sources changed their mirror ratio to the CMFB diode and
+railed o1, so they stay as they were. The G1 benches now take G1's bias, vcmi and vsg_ref from the
+bias block. ``ota_offset`` reads 62.5 to 84.7 mV over four corners with 8 samples (``signoff sim``,
+schematic), and the ``g1_headroom`` row holds it.
