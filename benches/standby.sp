@@ -1,11 +1,11 @@
 cupchop standby bench: supply current with en low, the reference off and the clock running
 * The controller is its gate-level netlist on kit standard cells (scripts/synth_ctrl.sh) on the
 * switched rail, so its leakage and any clock current count; the pin buffers are those of
-* circuits/cupchop_logic.spice.
+* circuits/cupchop_logic.spice (benches/ctrl_gates.spice).
 * Current is taken from a transient, after the logic has settled into reset.
 .param vcm=0.6
 .include circuits/core.spice
-.include build/rtl/cupchop_ctrl_gates.spice
+.include benches/ctrl_gates.spice
 
 vdd vdd 0 {vdd}
 * bench reference off
@@ -26,27 +26,9 @@ ren ensrc en 50
 xpsw vdd 0 en vdd_sw en_late en_lateb ready_sw t0 t1 t2 t3 t4 t5 ready trim0 trim1 trim2 trim3
 + trim4 trim5 power_switch
 
-* controller on the switched rail, reset by en_late
-xctrl vdd_sw 0 clk en_late_b cmp bias_en_a cal_a vg_rst_a o1_rst_a out_rst_a cmp_clk_a chop_a blank_a
-+ tr0_a tr1_a tr2_a tr3_a tr4_a tr5_a ready_a cupchop_ctrl
-
-* pin and control buffers of circuits/cupchop_logic.spice
-xien en_late_b en_late vdd_sw 0 sg13g2_buf_1
-xoready ready_sw ready_a vdd_sw 0 sg13g2_buf_2
-xot0 t0 tr0_a vdd_sw 0 sg13g2_buf_2
-xot1 t1 tr1_a vdd_sw 0 sg13g2_buf_2
-xot2 t2 tr2_a vdd_sw 0 sg13g2_buf_2
-xot3 t3 tr3_a vdd_sw 0 sg13g2_buf_2
-xot4 t4 tr4_a vdd_sw 0 sg13g2_buf_2
-xot5 t5 tr5_a vdd_sw 0 sg13g2_buf_2
-xochop chop chop_a vdd_sw 0 sg13g2_buf_2
-xoblank blank blank_a vdd_sw 0 sg13g2_buf_2
-xocal cal cal_a vdd_sw 0 sg13g2_buf_2
-xovgr vg_rst vg_rst_a vdd_sw 0 sg13g2_buf_2
-xoo1r o1_rst o1_rst_a vdd_sw 0 sg13g2_buf_2
-xoout out_rst out_rst_a vdd_sw 0 sg13g2_buf_2
-xoben bias_en bias_en_a vdd_sw 0 sg13g2_buf_2
-xocclk cmp_clk cmp_clk_a vdd_sw 0 sg13g2_buf_2
+* controller and pin buffers on the switched rail, reset by en_late
+xlogic vdd_sw vdd_sw 0 clk en_late cmp ready_sw t0 t1 t2 t3 t4 t5 chop blank cal vg_rst o1_rst out_rst
++ bias_en cmp_clk ctrl_gates
 
 xcore vdd 0 vdd_sw en_late en_lateb inp inn outp outn iref chop blank cal vg_rst o1_rst out_rst
 + bias_en cmp_clk t0 t1 t2 t3 t4 t5 cmp core
