@@ -44,7 +44,7 @@ xlogic vlogic vpins 0 clk en cmp_b ready t0 t1 t2 t3 t4 t5 chop blank cal vg_rst
 .control
 set failed = 0
 save i(vlogic) v(en) v(ready) v(chop)
-tran 2n 35u 0 20n
+tran 2n 29.5u 0 20n
 
 * events
 let t_en = -1

@@ -10,6 +10,9 @@ cupchop powerup_reset bench: the controller's flip-flops forced into harmful sta
 .csparam half={vdd/2}
 * bench circuit (supplies, clock, en, power switch, controller, core, forcing switches)
 .include benches/powerup_circuit.spice
+* At reltol 1e-3 the run with the resized G1 stopped on 'timestep too small' 5 ns after en_late
+* rose, on the reference node (doc/failures.rst, 'Stops on NaN'); at 1e-4 it runs through.
+.option reltol=1e-4
 
 .control
 save v(en) v(en_late) v(force)
