@@ -108,8 +108,8 @@ Start-up       32      bias on, resets held, trim at 32
 Reset settle   8       virtual grounds, G1 outputs and outputs at their levels
 SAR            48      six bits of 8 cycles: reset 2, integrate 4, compare 1, latch 1
 Release        2       virtual-ground reset first, then calibration and output reset
-Settle wait    144     choppers running
-Ready          -       ``ready`` high, 29.5 to 29.7 us after ``en``
+Settle wait    96      choppers running
+Ready          -       ``ready`` high, 23.5 to 23.7 us after ``en``
 =============  ======  ==========================================================
 
 Sampling the output
@@ -367,10 +367,10 @@ every edge, so the testbench compares all ten outputs at every falling clock edg
 
 * every trim code from 0 to 63, and offsets beyond each end of the range, which must give 0 and
   63;
-* ``ready`` at exactly 237 clock edges after ``en``, never before the SAR ends, and a trim that
+* ``ready`` at exactly 189 clock edges after ``en``, never before the SAR ends, and a trim that
   does not change after the SAR;
 * the blank, reset and comparator-clock windows of the sequence, six comparator clocks a wake;
-* ``en`` dropped after every number of edges from 0 to 245, with ``clk`` low and with ``clk``
+* ``en`` dropped after every number of edges from 0 to 197, with ``clk`` low and with ``clk``
   high, each followed by a check that every output is at its reset value at once and a full wake;
 * 300 toggles of ``en`` with high and low times of 1 to 100 cycles off the clock edges, during
   which ``ready`` must stay low, and a full wake after them.
@@ -384,7 +384,7 @@ on the kit cells' Verilog models in Icarus, beside the RTL with the same inputs.
 the models' timing blocks, so ``rtl/tb/run_powerup_gates.sh`` compiles a functional copy of them
 (``rtl/tb/functional_cells.py``: no delays, each timing check's delayed net driven from its pin).
 Before each of 8 wakes the testbench holds the ten flip-flops that ``benches/powerup.sp`` forces
-(the step counter at its ready count 234, the synchroniser at 11) while ``en_late`` is low and
+(the step counter at its ready count 186, the synchroniser at 11) while ``en_late`` is low and
 lets go 24 ns before it rises, after a rising or a falling clock edge. It fails the wake if the
 ten do not read 0 as ``en_late`` rises, if any output differs from the RTL's at a falling clock
 edge, if ``ready`` rises before calibration ends or away from its edge, or if the trim code is

@@ -237,3 +237,107 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
        chopper, the choppers' extraction with merged fingers, CI time recorded.
      - README run-time table; CI time
      - Run. Wake 5.1 to 6.3 and gain 5.3 to 6.7 s a simulated us with eight runs on the 8 cores; the runs of one CI add up to about 22 000 s, so CI takes 52 minutes on 8 cores (commit 41b2ed2) and would take about three hours on 2. Not within the aim.
+
+Fourth round
+------------
+
+The work that closed the corners and drew the core was reviewed by reading every circuit,
+bench, post script and layout script, by re-running the whole CI, by short runs of four benches
+and by analysing the CI's records for time points and chopper edges. Rows R4-1 to R4-5 and R4-7
+are repaired here; R4-6 and R4-8 to R4-12 are not yet. Results are from the sign-off run of
+the IP (``signoff run signoff/cupchop.toml``, drawn blocks extracted, commit CI_COMMIT) unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 14 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run and result
+   * - R4-1
+     - The bench clock was a sine into the controller's ``adc_bridge``, which reads its input
+       only at accepted time points, so every clock edge arrived one time step late and the
+       chopper half periods were 1000 ns -14.5 to +17.7 ns. A residual G1 offset then left 1 to
+       4 uV in the output mean, different from run to run.
+     - high
+     - The whole-IP benches and the model's transistor deck make the clock with an XSPICE
+       ``d_osc`` at 8 MHz, whose transitions are event times that the simulator lands on, into
+       a ``dac_bridge`` with 1 ns edges and the 50 ohm. The wake and gain post scripts fail when
+       a chopper half period after ``ready`` is off 1000 ns by more than 1 ns. A pulse source was
+       tried first and lost an edge's second corner once a record, which the check caught
+       (``doc/failures.rst``).
+     - ``half_period_error`` known-answer tests in ``tests/test_measure.py`` (0.5 ns passes, 1.5 and
+       2 ns fail, either sign, and a wake record with one late edge fails); ``wake`` offset at
+       every corner and sample
+     - Run. Half periods within 0.019 to 0.045 ns of 1000 ns in all 32 wake and 12 gain records.
+       Offset before (clean-clone CI of 314ad9d, sine clock): -3.82 to 2.94 uV, and the same
+       sample read up to 0.78 uV apart at vcm 0.3 and 0.9 V (median 0.14 uV). After: -2.47 to
+       2.81 uV, and the two readings of a sample agree within 0.073 uV (median 0.028 uV). The
+       samples are new draws, since G1's devices changed (R4-2). Against the hand estimate of
+       about 1 uV at 3 sigma (datasheet) the worst samples, at ff_hot, still read up to 2.8 times
+       more, so a term of that size is not in the estimate.
+   * - R4-2
+     - G1's output stacks kept only 14 to 35 mV above Vdsat at the o1 common mode, and G1 read
+       56.6 to 58 dB.
+     - high
+     - G2's input pair and the ``vsg_ref`` replica at half width (o1 0.54 V at ss_hot, 0.87 V at
+       ff_hot); the sinks and every device on their bias line five times wider; NMOS cascodes
+       32/3 um, PMOS cascodes 20/0.5 um. The G1 benches take vsg_ref, vcmi and G1's bias from the
+       bias block.
+     - Own rows ``g1_headroom`` (``ota_offset``, every corner, 8 samples) and ``g1_gain``
+       (``blk_g1``, every corner); every whole-IP row
+     - Run. Least Vds - Vdsat 62.2 to 78.8 mV over four corners and 8 samples (62.2 mV at
+       ss_hot); G1 60.6 dB at ss_hot to 64.9 dB. Every row that was met stays met: gain 19.942 to
+       20.015 V/V, ripple 7.5 to 14.2 mV, settling 16.4 to 20.5 us, noise 24.7 nV/rtHz at ss_hot
+       (23.7 before), phase margins 91.5 and 90.7 deg at least.
+   * - R4-3
+     - The power row leaves out the controller, which draws nothing in d_cosim.
+     - medium
+     - ``logic_power`` bench: the controller's gate-level netlist on the kit's cells on its own
+       supply at tt, clocked through a whole wake; the mean supply current over two chopper
+       periods after ``ready``.
+     - Own row ``logic_power`` (at most 40 uW, tt); README and datasheet state analog plus logic
+     - Run. LOGIC_UW uW after ``ready`` (LOGIC_WAKE_UW uW during the wake), so the IP draws
+       121.9 + LOGIC_UW = IP_TOTAL uW at tt. The netlist has no clock tree or wiring.
+   * - R4-4
+     - "OTA offset after calibration" was the best of 64 codes, not the code the SAR finds.
+     - medium
+     - ``ota_offset`` runs the SAR as the controller does, with the comparator and the open output
+       chopper on o1, on the same 8 samples, after the code sweep.
+     - Reported rows ``ota_offset_sar`` and ``ota_offset_sar_distance``, four corners
+     - Run. The SAR's code is the best code or one or two codes below it (-2 to 0 over 32 runs);
+       G1's offset at it is 5.4 to 208.7 uV, against -88.0 to 95.9 uV at the best code. The SAR
+       keeps the highest code that leaves a positive residual, so it errs to one side by up to a
+       step; the choppers turn that residual into ripple, which the ripple row covers.
+   * - R4-5
+     - Matched OTA devices were mirrored but not interleaved, and paired nets had unequal tracks.
+     - medium
+     - Every matched pair interleaved with dummies at both ends (sinks ABBAABBAAB in two mirrored
+       rows, fixed sources in one row, CMFB-set sources ABBA and BAAB about the reset devices);
+       paired nets on mirrored tracks from a table; ``vsg_ref`` runs the full width in the cmfb.
+     - ``ota`` configuration: DRC, LVS, ``o1_capacitance`` and the new reported row on
+       c_o1p - c_o1n
+     - Run (``signoff run signoff/ota.toml``). c_o1p - c_o1n -0.066 to -0.031 fF over the corners
+       (+0.049 to +0.231 fF before), o1 capacitance 53.6 fF at worst against 60 fF; sl and sr
+       14.58 and 14.61 fF, o1p and o1n 9.12 fF each, and o1p and o1n 0.298 fF each to
+       ``vsg_ref`` in the cmfb (0.30 against 0.017 fF before), from Magic's extraction.
+   * - R4-7
+     - ``draw_ota.py`` held a small channel router, and ``draw_core.py`` and ``draw_ota.py``
+       imported each other.
+     - medium
+     - Explicit track and riser tables and a size table checked against ``circuits/ota.spice``;
+       the drawing primitives in ``layout/primitives.py``, which both scripts import.
+     - Reading; kit DRC and LVS of every drawn block
+     - Done. ``draw_ota.py`` is longer (548 lines) because the OTA's rows and drawing stay in it.
+       The other four blocks come out geometrically the same.
+
+Run time. The oscillator clock took a quarter fewer time points than a pulse source in the
+same tt wake (23 976 against 31 913), ``ready`` now rises 96 cycles after the release instead of 144 (6 us sooner, guarded by
+``ready_settled``, 3.1 us at worst), and the wake's offset periods start 12 us after its step
+instead of 16 us, since with exact edges the step has decayed below 0.1 uV by then. The new
+``logic_power`` bench adds one long gate-level run. CI still takes more than 30 minutes
+(README, Run time).

@@ -399,3 +399,23 @@ first try that also widened the CMFB-set sources changed their mirror ratio to t
 railed o1, so they stay as they were. The G1 benches now take G1's bias, vcmi and vsg_ref from the
 bias block. ``ota_offset`` reads 62.5 to 84.7 mV over four corners with 8 samples (``signoff sim``,
 schematic), and the ``g1_headroom`` row holds it.
+
+Logic power bench
+-----------------
+
+The gate-level controller on the kit's cells, clocked by the standby bench's 8 MHz pulse,
+stopped on 'timestep too small' at 3.875 us in every run, at trtol 1 and 7, at reltol 1e-4 and
+with trapezoidal integration: ngspice stepped across a 1 ns clock edge, and the kit's PSP model,
+which has no voltage limiting, took Newton to NaN. The clock of ``benches/logic_power.sp`` is the
+same waveform written as a repeating PWL with corners along each edge and just around it, and
+the run then finishes. It takes about 45 s of CPU a simulated us, because some 1650 transistors
+switch at every clock edge, so its record ends two chopper periods after ``ready``. trtol 7 would
+save 22 % and read 4.7 % high against trtol 1 at reltol 1e-4, so the bench keeps trtol 1.
+
+Power-up reset bench with the resized G1
+----------------------------------------
+
+With the resized G1 the power-up reset bench stopped on 'timestep too small' 5 ns after
+``en_late`` rose, on the reference node, at reltol 1e-3 (sign-off run of the IP, extracted core),
+where it had run through before. At reltol 1e-4 it runs through in 95 s and reads the forced
+states and their reset as before (``signoff sim``, tt).

@@ -18,6 +18,7 @@ MADE_FROM = {
     "logic": "RTL (Verilator, Icarus)",
     "flow": "routed layout (ORFS)",
     "powerup_gates": "gates (Icarus) vs RTL",
+    "logic_power": "gates (kit cells, no wiring)",
     "powerup_reset": "extracted + schematic, gates",
     "standby": "extracted + schematic, gates",
     "blk_chopper_fb": "extracted",
