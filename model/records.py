@@ -15,8 +15,9 @@ import cupchop_model as model  # noqa: E402
 SEED = 20261225
 WAKES = 1000
 # G1 and G2 offsets before calibration, one draw a wake. G1's sigma is read off the OTA offset
-# at code 32 (8 samples at tt, -0.68 to 0.37 mV), G2's is the 2 mV three-sigma of the hand estimate.
-G1_OFFSET_SIGMA = 0.4e-3
+# at code 32 (8 samples at tt, -0.56 to 1.02 mV, sigma 0.54 mV), G2's is the 2 mV three-sigma of
+# the hand estimate.
+G1_OFFSET_SIGMA = 0.54e-3
 G2_OFFSET_SIGMA = 2e-3 / 3
 # Input chopper charge mismatch a side (a third of the hand estimate's 0.3 fC) and its
 # (Ron + 50 ohm) x Cin, the chopper_in row's worst over the corners
