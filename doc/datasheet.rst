@@ -126,7 +126,7 @@ The output carries a triangle at 500 kHz from the G1 offset that calibration lea
 A reading that must hold the offset row's 20 uV should be the mean of samples spread evenly
 over whole chopper periods (2 us), or of two samples 1 us apart: the triangle changes sign
 every half period and has no mean. The model's records below put a single sample at a random
-phase up to 121 uV off at the input, and a reading averaged over one period 41.5 uV off at
+phase up to 119 uV off at the input, and a reading averaged over one period 45.0 uV off at
 worst, mostly from noise.
 
 The 2 pF a side of the benches is a static load. An ADC that resets its sampling capacitor and
@@ -304,11 +304,11 @@ Long records of the model
 
 ``make model-records`` runs the model bench at tt and then ``model/records.py`` on its
 parameters: records far longer than the transistor benches can run, all of them from the model
-and none from transistors. Its figures below are from that target on commit 3beb278 (seed
-20261225, 2 min 23 s on one core, the model bench included).
+and none from transistors. Its figures below are from that target on commit a01917d (seed
+20261225, 2 min 10 s on one core, the model bench included).
 
 * 1000 duty-cycled wakes (wake, calibrate, one reading, sleep), each with its own draw of the
-  input (uniform over ±25 mV), of G1's offset (sigma 0.4 mV, read off ``ota_offset_before``), of
+  input (uniform over ±25 mV), of G1's offset (sigma 0.54 mV, read off ``ota_offset_before``), of
   G2's offset (sigma 0.67 mV) and of the input chopper's charge mismatch (sigma 0.1 fC). The
   SAR runs bit by bit with G1's noise on every decision. The ADC samples once, at a random
   phase outside the blank and the 10 ns after it.
@@ -319,20 +319,20 @@ and none from transistors. Its figures below are from that target on commit 3beb
 ===========================================================  =================
 Figure (input-referred)                                      tt, 1000 wakes
 ===========================================================  =================
-reading error, one sample: mean, sigma                       0.9 uV, 31.5 uV
-reading error, one sample: worst, 99th percentile            121 uV, 83 uV
-of which gain (model gain 19.988 V/V): sigma, worst          8.0 uV, 14.4 uV
-of which offset (G2 term and injection): sigma, worst        0.12 uV, 0.38 uV
-of which ripple at the sampling instant: sigma, worst        29.2 uV, 99.2 uV
-of which noise: sigma, worst                                 11.5 uV, 37.5 uV
-reading averaged over one chopper period: sigma, worst       12.2 uV, 41.5 uV
-G1 offset left after the SAR, worst                          167 uV
+reading error, one sample: mean, sigma                       0.4 uV, 35.2 uV
+reading error, one sample: worst, 99th percentile            119 uV, 93 uV
+of which gain (model gain 19.985 V/V): sigma, worst          10.2 uV, 18.5 uV
+of which offset (G2 term and injection): sigma, worst        0.15 uV, 0.49 uV
+of which ripple at the sampling instant: sigma, worst        31.9 uV, 99.3 uV
+of which noise: sigma, worst                                 12.1 uV, 39.6 uV
+reading averaged over one chopper period: sigma, worst       13.7 uV, 45.0 uV
+G1 offset left after the SAR, worst                          157 uV
 wakes whose code ended at 0 or 63                            0
-one-sample readings off by more than 20 uV besides gain      448 of 1000
+one-sample readings off by more than 20 uV besides gain      490 of 1000
 averaged readings off by more than 20 uV besides gain        38 of 1000
-integral nonlinearity over ±25 mV, worst                     0.00086 % of full scale
-noise density 1 to 10 kHz, from the spectrum                 19.1 nV/rtHz
-chopper tone at 500 kHz at the output                        0.28 mV rms
+integral nonlinearity over ±25 mV, worst                     0.00128 % of full scale
+noise density 1 to 10 kHz, from the spectrum                 19.0 nV/rtHz
+chopper tone at 500 kHz at the output                        0.31 mV rms
 ===========================================================  =================
 
 .. image:: plots/model_records.png
@@ -341,15 +341,14 @@ The reading-error histogram of the 1000 wakes, the deviation from the end-point 
 output spectrum of the awake record (``make model-records``, model only).
 
 What the records show, failures too: a single sample at a random phase carries the chopper
-ripple of the residual G1 offset, and 448 of 1000 such readings are more than 20 uV off
-besides the gain error, up to 121 uV. The ripple is a triangle with no mean, so a reading
+ripple of the residual G1 offset, and 490 of 1000 such readings are more than 20 uV off
+besides the gain error, up to 119 uV. The ripple is a triangle with no mean, so a reading
 averaged over whole chopper periods loses it: averaged over one period, 38 of 1000 are still
 more than 20 uV off, now from noise in the 250 kHz band of a 2 us average. The G1 residual
-reaches 167 uV, more than a trim step, where G1's noise turns an early SAR decision; with no
+reaches 157 uV, more than a trim step, where G1's noise turns an early SAR decision; with no
 redundancy the SAR cannot undo it, and the ripple grows with it. The records leave out what
-the model does not hold: the clock-edge artefact of the benches (R4-1 of the fourth design
-review), the ADC's reset and reconnection of its sampling capacitor (R4-12), 1/f noise, and
-any mismatch of the gain.
+the model does not hold: the ADC's reset and reconnection of its sampling capacitor (R4-12 of
+the fourth design review), 1/f noise, and any mismatch of the gain.
 
 Calibration logic
 -----------------

@@ -86,8 +86,8 @@ Only SIGNOFF PASS is signed off.
 
 The model's long records (`make model-records`, model only, not part of CI) and the datasheet
 give the reading error over 1000 duty-cycled wakes: one sample at a random phase is up to
-121 µV off at the input, from the chopper ripple, and a reading averaged over one 2 µs chopper
-period up to 41.5 µV, from noise; `doc/datasheet.rst` has the whole table and the sampling
+119 µV off at the input, from the chopper ripple, and a reading averaged over one 2 µs chopper
+period up to 45.0 µV, from noise; `doc/datasheet.rst` has the whole table and the sampling
 rule that follows from it.
 
 ## Run time
