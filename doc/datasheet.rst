@@ -70,7 +70,10 @@ ratio, 20 by unit count. The virtual grounds get their DC level from 1 Mohm rhig
 ``vcmi`` (about 0.3 V).
 
 G1 is a fully differential folded cascode with a PMOS input pair in weak inversion (24 uA tail)
-and a continuous-time CMFB that holds its output common mode at ``vsg_ref``. The output chopper
+and a continuous-time CMFB that holds its output common mode at ``vsg_ref``, a replica of G2's
+input device, so o1 sits one G2 Vsg below vdd (0.49 to 0.86 V over the corners and samples).
+Every device of G1's output stacks keeps at least 50 mV above its Vdsat there, at every corner
+and sample (``g1_headroom`` row), which keeps G1 at 60 dB or more. The output chopper
 demodulates G1's current into G2, a PMOS common-source pair with Miller capacitors of 8 pF and
 a resistive CMFB to ``vocm`` = vdd/2. Two 40 um transmission gates, the output hold, connect
 ``o2p``/``o2n`` to the pins.
@@ -121,8 +124,8 @@ sample at least 10 ns after the end of a blank, or anywhere in the second half o
 half-period. The ripple figures below include every glitch at the hold's edges, the largest of
 which last under 1 ns.
 
-The output carries a triangle at 500 kHz from the G1 offset that calibration leaves, 5.0 to
-13.7 mV pp over the corners and samples (``ripple`` row), or 0.25 to 0.69 mV at the input.
+The output carries a triangle at 500 kHz from the G1 offset that calibration leaves, 7.5 to
+14.2 mV pp over the corners and samples (``ripple`` row), or 0.38 to 0.71 mV at the input.
 A reading that must hold the offset row's 20 uV should be the mean of samples spread evenly
 over whole chopper periods (2 us), or of two samples 1 us apart: the triangle changes sign
 every half period and has no mean. The model's records below put a single sample at a random
@@ -134,13 +137,13 @@ reconnects it for each acquisition disturbs the output for about the loop's time
 fourth design review measured full-scale samples 2.8 to 4.0 mV off the static-load output in a
 tt run with the capacitors reset to vdd/2 and reconnected for 1 us every 4.1 us. The
 acquisition time to 0.1 % of full scale is not characterised yet (R4-12). A hand estimate,
-ln(1000) closed-loop time constants with the model's bandwidth of 168 kHz at ss_hot, gives
-about 6.5 us.
+ln(1000) closed-loop time constants with the model's bandwidth of 184 kHz at ss_hot, gives
+about 6.0 us.
 
 Characteristics
 ---------------
 
-Every figure in this table is from one clean-clone CI run (``bash .ci/run``, commit 314ad9d):
+Every figure in this table is from one clean-clone CI run (``bash .ci/run``, commit c658fea):
 the IP's sign-off, ``signoff run signoff/cupchop.toml``, with the five drawn blocks simulated
 from their extraction (``cap_array``, and ``chopper_in``, ``chopper_fb``, ``ota`` and ``cmfb``
 with their fingers merged) and the other blocks as schematics. Rows with mismatch use 4
@@ -152,7 +155,7 @@ block as its schematic and, in the whole-IP benches, the controller co-simulated
 gain against a whole-IP run at the same corner; "RTL" the controller's own testbenches; "routed
 layout" the controller through the stock flow, timed at its own slow and fast Liberty corners. A
 row's limit is the specification's; rows with no limit are reported. ``offset_stretch`` and
-``noise_stretch`` are the specification's stretch goals, and ``noise_stretch`` is missed (23.7
+``noise_stretch`` are the specification's stretch goals, and ``noise_stretch`` is missed (24.7
 against 20 nV/rtHz). The rows from ``ready_settled`` down are the project's own.
 
 .. include:: characteristics.rst
@@ -168,16 +171,19 @@ stretch goal ``noise_stretch``.
 Power and standby
 -----------------
 
-The ``power`` row is 120.1 uW at tt (gain bench, vcm 0.3, 0.6 and 0.9 V): the mean current
-from ``vdd`` times vdd over the whole chopper periods after ``ready``, with the bench's
-reference current on its own supply. It counts the analog blocks, the switch drivers, the
-comparator, the power switch and the pin buffers as transistors, but not the controller, which
-runs in d_cosim and draws nothing there. The fourth design review puts the controller's 34
-flip-flops at 8 MHz near 9 uW from the kit's typical Liberty; its gate-level supply current at
-tt is not measured yet (R4-3, with its own 40 uW budget), so 120.1 uW is the analog part of
-the IP's power and not the whole of it.
+The IP draws 130.4 uW at tt: 121.9 uW in the analog part and 8.5 uW in the controller.
 
-With ``en`` low the IP draws 0.54 uA from ``vdd`` at ff_hot (``standby`` row, 1.32 V, 110 C),
+* The ``power`` row, 121.9 uW (gain bench, vcm 0.3, 0.6 and 0.9 V), is the mean current from
+  ``vdd`` times vdd over the whole chopper periods after ``ready``, with the bench's reference
+  current on its own supply. It counts the analog blocks, the switch drivers, the comparator,
+  the power switch and the controller's pin buffers as transistors, but not the controller,
+  which runs in d_cosim and draws nothing there.
+* The ``logic_power`` row, 8.5 uW, is the controller's own supply current at tt: its gate-level
+  netlist on the kit's cells, clocked at 8 MHz through a whole wake, averaged over two chopper
+  periods after ``ready`` (9.2 uW during the wake). The netlist has no clock tree and no wiring,
+  which the routed block adds.
+
+With ``en`` low the IP draws 0.68 uA from ``vdd`` at ff_hot (``standby`` row, 1.32 V, 110 C),
 with the reference off, the clock running, and the controller as its gate-level netlist on the
 kit's cells behind the power switch.
 
@@ -185,25 +191,37 @@ OTA offset before and after calibration
 ---------------------------------------
 
 The ``ota_offset`` bench holds G1 (the drawn ``ota`` and ``cmfb``, extracted) with its trim DAC
-in DC feedback and sweeps the trim code, at tt with 8 mismatch samples. At the reset code 32 the
-offsets are -0.68 to 0.37 mV (``ota_offset_before``); at the best code of each sample, the one
-that leaves the smallest offset, they are -58 to 62 uV (``ota_offset_after``), against the
-half-step of 66 uV at tt (trim step 132.1 uV, model bench). The code that the SAR finds with the
-comparator in a wake is not compared with that best code yet (R4-4 of the fourth design review);
-the wake bench reads codes 26 to 37 over its 8 tt runs (25 to 40 over all 32).
+in DC feedback, with its bias and ``vsg_ref`` from the bias block, and sweeps the trim code. It
+then runs the SAR as the controller does, with the comparator and the open output chopper on
+o1, on the same mismatch samples.
+
+==========================================  ======================  =========================
+Figure (G1 input offset)                    tt, 8 samples           four corners, 32 samples
+==========================================  ======================  =========================
+at the reset code 32                        -0.56 to 1.02 mV        -0.58 to 1.10 mV
+at the best of the 64 codes                 -61 to 20 uV            -88 to 96 uV
+at the code the SAR finds                   20 to 139 uV            5 to 209 uV
+SAR code less the best code                 -2 to 0                 -2 to 0
+==========================================  ======================  =========================
+
+The SAR keeps the highest code that leaves a positive residual, so it ends on the best code
+or one below it, and the comparator's offset and the integration move it by one more code in
+some samples. What it leaves is G1's residual, which the choppers turn into the output's
+triangle (``ripple`` row) rather than offset.
 
 Residual offset against a hand estimate
 ---------------------------------------
 
-Calibration leaves G1 with up to half a trim step of offset, but the choppers turn that into
-ripple, not offset. What reaches the output as a DC error is any charge that arrives outside
-the blank with the same sign at every edge. Each term is estimated for a 3-sigma sample at tt:
+Calibration leaves G1 with up to about a trim step of offset (209 uV at worst, at ff_hot), but
+the choppers turn that into ripple, not offset. What reaches the output as a DC error is any
+charge that arrives outside the blank with the same sign at every edge. Each term is estimated
+for a 3-sigma sample at tt:
 
 * G2's own offset, through the switched capacitance on o1. CH_OUT swaps about 100 fF on o1 at
   every edge, so G1 must deliver 2 x fchop x C_o1 x Vos2 on average. With Vos2 = 2 mV and gm1
-  of about 290 uS this is 2 x 500 kHz x 100 fF x 2 mV / 290 uS = 0.7 uV at G1's input, or about
-  0.8 uV at the shunt once the capacitive attenuation (Ctot/Cin = 1.1) is counted. At ss_hot,
-  with gm1 near 220 uS, it is about 1 uV.
+  of about 320 uS this is 2 x 500 kHz x 100 fF x 2 mV / 320 uS = 0.6 uV at G1's input, or about
+  0.7 uV at the shunt once the capacitive attenuation (Ctot/Cin = 1.1) is counted. At ss_hot,
+  with gm1 near 240 uS, it is about 0.9 uV.
 * Charge injection of the input chopper. A 20 um transmission gate carries about 16 fC of
   channel charge a device. Take a fifth of it left after the NMOS and PMOS cancel each other,
   and 10 % mismatch between the two plates, so 0.3 fC. That step settles with
@@ -213,21 +231,19 @@ the blank with the same sign at every edge. Each term is estimated for a 3-sigma
   reaches G1.
 * CH_OUT's own injection into G2's gates: about 0.8 fC a 1 um gate, with a fifth left after
   cancellation and 10 % mismatch gives 16 aC an edge, or 16 pA at 1 MHz, which G1 cancels with
-  16 pA / 290 uS = 0.06 uV.
+  16 pA / 320 uS = 0.05 uV.
 
-The sum is about 1 uV at 3 sigma. The nominal runs read within ±0.7 uV (``signoff sim`` runs
-of the wake bench without mismatch at tt, ss_cold, ss_hot and ff_hot, on an earlier revision
-with ``ota`` and ``cmfb`` as schematics), and the mismatch runs of the offset row read -3.8 to
-2.9 uV in the CI run of the Characteristics table. The model's hand terms give at most 0.38 uV
-over its 1000 wakes (G2 term and injection, ``make model-records``). The nominal runs agree
-with the estimate; the worst mismatch samples, at ff_hot, read up to four times more. The
-fourth design review (R4-1) found a term of that size in the benches rather than in the
-circuit: the controller's clock bridge reads the bench's sine clock only at accepted time
-points, so the chopper half periods vary by -14.5 to +17.7 ns from 1000 ns, and a G1 residual
-of 50 to 100 uV then leaves 1 to 4 uV in the output mean, different from run to run. Until
-the benches give exact clock edges (R4-1, still open), the offset figures hold that artefact
-and cannot be set against the estimate below about 4 uV. With reltol 1e-3 the offset also
-moved by 0.03 to 0.49 uV against reltol 1e-4 at tt and ss_cold.
+The sum is about 1 uV at 3 sigma. The mismatch runs of the offset row read -2.47 to 2.81 uV in
+the CI run of the Characteristics table, and each sample reads the same at vcm 0.3 and 0.9 V
+within 0.073 uV, so the figure no longer changes from run to run. The worst samples, at
+ff_hot, read up to 2.8 times the estimate, so a term of that size is missing from it. The
+model's hand terms give at most 0.49 uV over its 1000 wakes (G2 term and injection,
+``make model-records``). Before the benches had exact clock edges (R4-1 of the fourth design
+review), the controller's bridge read a sine clock only at accepted time points, the chopper
+half periods varied by -14.5 to +17.7 ns, and the offsets held 1 to 4 uV of that artefact
+(-3.8 to 2.9 uV in the clean-clone CI run of 314ad9d, up to 0.78 uV apart for one sample at the
+two common modes). With reltol 1e-3 the offset also moved by 0.03 to 0.49 uV against reltol
+1e-4 at tt and ss_cold on an earlier revision.
 
 Model
 -----
@@ -235,30 +251,30 @@ Model
 ``model/cupchop_model.py`` is a behavioural model of the IP, written as its equations. Its
 parameters come from block simulations that the model bench (``model/model_bench.py``) runs at
 each corner on the same netlists as the whole-IP benches, the drawn blocks extracted. The
-figures below are from the model bench in the CI run of the Characteristics table (commit 314ad9d).
+figures below are from the model bench in the CI run of the Characteristics table (commit c658fea).
 
 ================  ========================================  ============  ============  ============  ============
 Figure            Source                                    tt            ss_hot        ss_cold       ff_hot
 ================  ========================================  ============  ============  ============  ============
 Cu                drawn array, Cin couplings over 20 units  501.4 fF      551.2 fF      551.0 fF      451.8 fF
-C_vg, parasitic   drawn array to ground, and G1's input     1.91 pF       1.73 pF       2.07 pF       1.41 pF
-gm1               G1 deck, o1 shorted, 1 kHz                288 uS        225 uS        335 uS        220 uS
-G1 gain           G1 deck, 1 Hz                             64.3 dB       58.2 dB       64.4 dB       60.2 dB
-C_o1              G1 deck, test current at 1 MHz            43.0 fF       47.7 fF       43.4 fF       44.0 fF
-trim step         G1 deck, codes 32 and 33                  132.1 uV      174.6 uV      104.7 uV      204.8 uV
-G1 noise          G1 deck, .noise, 490 to 510 kHz           15.4 nV/rtHz  19.7 nV/rtHz  13.1 nV/rtHz  19.9 nV/rtHz
-gm2               G2 deck, outputs shorted, 1 kHz           192 uS        157 uS        207 uS        168 uS
-G2 gain           G2 deck, DC slope into 2.5 pF             32.6 dB       31.9 dB       32.4 dB       32.6 dB
-G2 gain at 0.5 V  G2 deck, share of the peak slope          91.0 %        84.8 %        87.9 %        92.7 %
-C_g2              G2 deck, gate capacitance less Cc         609 fF        574 fF        606 fF        603 fF
+C_vg, parasitic   drawn array to ground, and G1's input     1.76 pF       1.63 pF       1.81 pF       1.40 pF
+gm1               G1 deck, o1 shorted, 1 kHz                319 uS        244 uS        353 uS        256 uS
+G1 gain           G1 deck, 1 Hz                             64.8 dB       60.6 dB       64.9 dB       61.2 dB
+C_o1              G1 deck, test current at 1 MHz            62.5 fF       68.7 fF       63.4 fF       63.1 fF
+trim step         G1 deck, codes 32 and 33                  130.5 uV      169.9 uV      102.8 uV      199.3 uV
+G1 noise          G1 deck, .noise, 490 to 510 kHz           15.5 nV/rtHz  20.1 nV/rtHz  13.4 nV/rtHz  19.9 nV/rtHz
+gm2               G2 deck, outputs shorted, 1 kHz           143 uS        118 uS        154 uS        127 uS
+G2 gain           G2 deck, DC slope into 2.5 pF             30.2 dB       29.5 dB       30.0 dB       30.2 dB
+G2 gain at 0.5 V  G2 deck, share of the peak slope          90.1 %        78.4 %        85.9 %        91.9 %
+C_g2              G2 deck, gate capacitance less Cc         331 fF        315 fF        328 fF        332 fF
 Cc                cap deck, stage2's Miller size            8.01 pF       8.81 pF       8.80 pF       7.21 pF
-loop gain T       model, full scale                         2068          960           2019          1389
-bandwidth         model                                     230 kHz       168 kHz       244 kHz       201 kHz
-settling          model, from en                            16.1 us       17.9 us       15.9 us       16.8 us
-noise             model, at the shunt                       19.2 nV/rtHz  23.8 nV/rtHz  16.3 nV/rtHz  24.1 nV/rtHz
-gain              model, +25 mV                             19.988 V/V    19.977 V/V    19.988 V/V    19.983 V/V
-gain              transistors, +25 mV                       19.992 V/V    19.990 V/V    20.019 V/V    19.971 V/V
-gain error        model against transistors                 0.016 %       0.063 %       0.151 %       0.061 %
+loop gain T       model, full scale                         1549          807           1486          1102
+bandwidth         model                                     259 kHz       184 kHz       262 kHz       234 kHz
+settling          model, from en                            15.6 us       17.4 us       15.6 us       16.1 us
+noise             model, at the shunt                       19.1 nV/rtHz  24.2 nV/rtHz  16.4 nV/rtHz  24.0 nV/rtHz
+gain              model, +25 mV                             19.985 V/V    19.974 V/V    19.985 V/V    19.980 V/V
+gain              transistors, +25 mV                       19.989 V/V    19.983 V/V    20.015 V/V    19.978 V/V
+gain error        model against transistors                 0.018 %       0.048 %       0.151 %       0.009 %
 ================  ========================================  ============  ============  ============  ============
 
 The cross couplings of the drawn array are 7.9 fF (the other side's input plate) and 0.35 fF
@@ -418,13 +434,18 @@ the logic.
 Block         Size (um)            Area (um2)   Own row, extracted (worst over corners)
 ============  ===================  ===========  ============================================
 cap_array     189.6 x 193.0        36 593       Cin/Cfb within 1 % of 20: 0.036 %
-ota           100.0 x 76.3         7 628        capacitance on o1 at most 60 fF: 28.0 fF
+ota           104.0 x 81.8         8 506        capacitance on o1 at most 60 fF: 53.9 fF
 cmfb          24.8 x 23.4          579          common-mode gm 8.7 to 14.5 uS: 10.2 to 12.6 uS
 chopper_in    17.6 x 19.8          348          (Ron + 50 ohm) x 10 pF at most 40 ns: 35.5 ns
 chopper_fb    13.5 x 13.8          187          Ron x 0.5 pF at most 25 ns: 11.9 ns
 ============  ===================  ===========  ============================================
 
-The five drawn blocks add up to 45 335 um2. The blocks that are not drawn are not counted, and
+In the ota every matched pair (input pair, sinks, fixed and CMFB-set sources) is interleaved
+with dummies at both ends, and paired nets run on mirrored tracks from a table in
+``layout/draw_ota.py``. Its extraction puts -0.068 to -0.039 fF between c_o1p and c_o1n over the
+corners (a reported row of the ``ota`` configuration).
+
+The five drawn blocks add up to 46 213 um2. The blocks that are not drawn are not counted, and
 the core's assembly and the wires between the blocks are not drawn yet (R4-6 of the fourth
 design review).
 
@@ -441,7 +462,7 @@ Plots
 -----
 
 Unless a caption says otherwise, each plot is drawn from the records and ``spec/values.csv`` of
-the CI run of the Characteristics table (commit 314ad9d, extracted core), by
+the CI run of the Characteristics table (commit c658fea, extracted core), by
 ``scripts/plot_benches.py`` (wake and gain) or ``scripts/plot_results.py`` (the others).
 
 .. image:: plots/wake.png
@@ -462,10 +483,10 @@ at each corner and input common mode (``gain`` and ``function`` rows).
 
 The differential output over the last whole chopper period at +25 mV before the step to 0 mV,
 less its mean: the wake bench at tt, vcm 0.3 V, sample 1. The flat parts are the hold through
-each blank. The spikes, about 0.2 ns wide and 0.2 to 0.4 ns after each chopper edge, come as
-the blank begins and the hold opens, and set most of the 8.0 mV peak-to-peak of this run; the
-step of about 1.3 mV that follows holds through the blank, and the ramp between the blanks is
-about 2.5 mV.
+each blank. The spikes, under 1 ns wide, come as the blank begins and the hold opens and as
+the hold closes again, and set most of the peak-to-peak of this run (10.7 mV in its worst
+period); the step of about 1.3 mV that follows holds through the blank, and the ramp between
+the blanks is about 2 mV.
 
 .. image:: plots/noise.png
 

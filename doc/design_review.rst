@@ -201,7 +201,8 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
      - ``powerup_reset`` and ``powerup`` benches (gate-level controller started in harmful
        states); ``powerup_gates`` (the same forced start in Icarus); ``blk_power_switch``
      - Covered. ``powerup_reset`` (tt, extracted core) holds the step
-       counter at 234 and the synchroniser at 11 until 24 ns before ``en_late`` rises, and all ten
+       counter at its ready count (186 since the fourth round) and the synchroniser at 11 until
+       24 ns before ``en_late`` rises, and all ten
        flip-flops read 0 as ``en_late`` rises (rows ``powerup_forced`` and ``powerup_reset``, both
        1). The whole power-up wake (``powerup``) stops on 'timestep too small' at the first
        falling clock edge after ``en_late`` rises: a Newton step across a kit flip-flop's edge
@@ -210,9 +211,9 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
        of calibration from the same forced start: the synthesised netlist on the kit cells'
        Verilog models in Icarus, beside the RTL, with the same ten flip-flops held and let go
        24 ns before ``en_late`` rises, over 8 wakes with offsets across and beyond the trim range.
-       In the clean-clone CI run of commit 314ad9d: 0 failed checks (forced states cleared, every output as
+       In the clean-clone CI run of commit c658fea: 0 failed checks (forced states cleared, every output as
        the RTL's at every falling clock edge, ``ready`` at its edge, trim code) and ``ready``
-       18.125 us after calibration in every wake (rows ``powerup_gates`` and
+       12.125 us after calibration in every wake (rows ``powerup_gates`` and
        ``powerup_ready_order``). The transistor-level wake through ``ready`` stays unrun. The
        power-switch bench shows ``en_late`` rising with ``vdd_sw`` at 96 to 99 % of
        vdd at every corner (``signoff sim``, schematic).
@@ -245,7 +246,7 @@ The work that closed the corners and drew the core was reviewed by reading every
 bench, post script and layout script, by re-running the whole CI, by short runs of four benches
 and by analysing the CI's records for time points and chopper edges. Rows R4-1 to R4-5 and R4-7
 are repaired here; R4-6 and R4-8 to R4-12 are not yet. Results are from the sign-off run of
-the IP (``signoff run signoff/cupchop.toml``, drawn blocks extracted, commit CI_COMMIT) unless a row
+the IP (``signoff run signoff/cupchop.toml``, drawn blocks extracted, commit c658fea, the clean-clone CI run) unless a row
 names another run.
 
 .. list-table::
@@ -301,8 +302,8 @@ names another run.
        supply at tt, clocked through a whole wake; the mean supply current over two chopper
        periods after ``ready``.
      - Own row ``logic_power`` (at most 40 uW, tt); README and datasheet state analog plus logic
-     - Run. LOGIC_UW uW after ``ready`` (LOGIC_WAKE_UW uW during the wake), so the IP draws
-       121.9 + LOGIC_UW = IP_TOTAL uW at tt. The netlist has no clock tree or wiring.
+     - Run. 8.50 uW after ``ready`` (9.16 uW during the wake), so the IP draws
+       121.9 + 8.5 = 130.4 uW at tt. The netlist has no clock tree or wiring.
    * - R4-4
      - "OTA offset after calibration" was the best of 64 codes, not the code the SAR finds.
      - medium
@@ -321,8 +322,9 @@ names another run.
        paired nets on mirrored tracks from a table; ``vsg_ref`` runs the full width in the cmfb.
      - ``ota`` configuration: DRC, LVS, ``o1_capacitance`` and the new reported row on
        c_o1p - c_o1n
-     - Run (``signoff run signoff/ota.toml``). c_o1p - c_o1n -0.066 to -0.031 fF over the corners
-       (+0.049 to +0.231 fF before), o1 capacitance 53.6 fF at worst against 60 fF; sl and sr
+     - Run (``signoff run signoff/ota.toml`` in the CI run). c_o1p - c_o1n -0.068 to -0.039 fF
+       over the corners (+0.049 to +0.231 fF before), o1 capacitance 53.9 fF at worst against
+       60 fF, most of it from the resized cascodes (R4-2); sl and sr
        14.58 and 14.61 fF, o1p and o1n 9.12 fF each, and o1p and o1n 0.298 fF each to
        ``vsg_ref`` in the cmfb (0.30 against 0.017 fF before), from Magic's extraction.
    * - R4-7
