@@ -72,7 +72,8 @@ The first whole-IP wake ran at about 19 s of CPU a simulated microsecond. A buff
 8 MHz on the clock pin and the corners of a pulse clock made ngspice restart its time step four
 times a clock period. The clock pin now feeds the controller's bridge directly, and the benches
 drive it with an 8 MHz sine that the bridge squares at vdd/2, which cut the start-up phase to a
-third of its time.
+third of its time. The sine has since been replaced by an XSPICE oscillator, since its edges
+reached the controller late (see 'Chopper edges from a sine clock').
 
 With any XSPICE device in the deck ngspice lowers trtol from 7 to 1, which tightens its time-step
 control seven times. ``set xtrtol`` restores it. In ``signoff sim`` runs with the drawn blocks
