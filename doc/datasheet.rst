@@ -171,7 +171,8 @@ stretch goal ``noise_stretch``.
 Power and standby
 -----------------
 
-The IP draws 130.4 uW at tt: 121.9 uW in the analog part and 8.5 uW in the controller.
+The IP draws 130.4 uW at tt: 121.9 uW in the analog part and 8.5 uW in the controller (both
+rows from the CI run of the Characteristics table, commit c658fea).
 
 * The ``power`` row, 121.9 uW (gain bench, vcm 0.3, 0.6 and 0.9 V), is the mean current from
   ``vdd`` times vdd over the whole chopper periods after ``ready``, with the bench's reference
@@ -193,7 +194,8 @@ OTA offset before and after calibration
 The ``ota_offset`` bench holds G1 (the drawn ``ota`` and ``cmfb``, extracted) with its trim DAC
 in DC feedback, with its bias and ``vsg_ref`` from the bias block, and sweeps the trim code. It
 then runs the SAR as the controller does, with the comparator and the open output chopper on
-o1, on the same mismatch samples.
+o1, on the same mismatch samples. The figures are from its runs in the CI run of the
+Characteristics table (commit c658fea).
 
 ==========================================  ======================  =========================
 Figure (G1 input offset)                    tt, 8 samples           four corners, 32 samples
@@ -428,7 +430,8 @@ device with the summed width and junction areas, keeping every wiring capacitor
 (``layout/merge_fingers.py``). The trim
 DAC, G2, the comparator, the bias, the virtual-ground bias, the hold, the switch drivers and the
 power switch are not drawn; the power switch's 75 pF of cap_cmim decoupling is meant to sit over
-the logic.
+the logic. The sizes are of the GDS that ``make layout`` draws, and the rows are from the blocks'
+own sign-offs in the CI run of commit c658fea.
 
 ============  ===================  ===========  ============================================
 Block         Size (um)            Area (um2)   Own row, extracted (worst over corners)
