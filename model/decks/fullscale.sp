@@ -17,14 +17,8 @@ vsrcn srcn 0 {vcm-12.5m}
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
-* clock as in the gain bench, so the controller sees exact edges
-vclkf clkf 0 1
-aclk clkf clkd clock_8m
-.model clock_8m d_osc(cntl_array=[0 2] freq_array=[8e6 8e6] duty_cycle=0.5 init_phase=90
-+ rise_delay=1p fall_delay=1p)
-aclkout [clkd] [clksrc] clock_out
-.model clock_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
-rclk clksrc clk 50
+* 8 MHz clock
+.include benches/clock_8m.spice
 ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
 ren ensrc en 50
 
