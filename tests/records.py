@@ -18,14 +18,19 @@ def logic_step(time, at, rising=True):
     return np.where(high, VDD, 0.0)
 
 
-def gain_record(gain=20.0, tau=2e-6, ripple=2e-3, invert=False, stop=126.5e-6):
-    """The gain bench: 25, -25, 2.5, -2.5 mV, first-order settling from release, ripple at the chop rate."""
+def gain_record(gain=20.0, tau=2e-6, ripple=2e-3, invert=False, stop=126.5e-6, level_gains=None):
+    """The gain bench: 25, -25, 2.5, -2.5 mV, first-order settling from release, ripple at the chop rate.
+
+    level_gains gives each of the four levels its own gain in place of gain.
+    """
     time = np.arange(0, stop, STEP)
     enable_at, release, ready_at = 1e-6, CHOP_START, 30.25e-6
     changes = [54.5e-6, 78.5e-6, 102.5e-6]
     levels = [25e-3, -25e-3, 2.5e-3, -2.5e-3]
     source = np.select([time < changes[0], time < changes[1], time < changes[2]], levels[:3], levels[3])
-    target = gain * source * (-1 if invert else 1)
+    per_level = list(level_gains) if level_gains else [gain] * 4
+    gains = np.select([time < changes[0], time < changes[1], time < changes[2]], per_level[:3], per_level[3])
+    target = gains * source * (-1 if invert else 1)
     output = np.zeros_like(time)
     value = 0.0
     for index in range(1, time.size):

@@ -149,6 +149,13 @@ def test_gain_record_known_answer():
     assert 12.25 + 2 * np.log(1000) - 2 < figures["settle_us"] < 12.25 + 2 * np.log(1000) + 2
 
 
+@pytest.mark.parametrize("level_gains", [(19.8, 20.0, 20.0, 20.0), (20.0, 19.8, 20.0, 20.0)])
+def test_full_scale_error_takes_the_worse_level(level_gains):
+    """A 1 % low gain at one full-scale level reads 1 %, whichever level it is."""
+    figures = gain_figures(records.gain_record(level_gains=level_gains), VDD)
+    assert figures["fs_error_pct"] == pytest.approx(1.0, abs=0.05)
+
+
 def test_startup_known_answer():
     """Tail current rising with tau = 0.5 us reaches 5 % after 0.5 us * ln(20) = 1.50 us."""
     figures = gain_figures(records.gain_record(), VDD)
@@ -226,10 +233,14 @@ def test_phase_margin_positive_feedback_fails():
 
 
 def test_phase_margin_with_low_frequency_rise():
-    """A loop gain rising as f at low frequencies, as the bench's DC path makes it, peaks first."""
-    frequency = np.logspace(1, 9, 4001)
+    """A loop gain rising as f at low frequencies, as the bench's DC path makes it, peaks first.
+
+    The sweep starts where that gain is still under 1, so a search from the first point fails.
+    """
+    frequency = np.logspace(-2, 9, 5501)
     s = 2j * np.pi * frequency
     loop = two_pole_loop(frequency, 1e4, 100.0, 1e6) * (s / (s + 2 * np.pi * 300))
+    assert abs(loop[0]) < 1
     assert loops.phase_margin(frequency, loop) == pytest.approx(
         loops.phase_margin(frequency, two_pole_loop(frequency, 1e4, 100.0, 1e6)), abs=1)
 
