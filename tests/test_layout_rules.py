@@ -57,6 +57,44 @@ def beside(layer, width, length, space, neighbour_width):
             (layer, (width + space, 0, width + space + neighbour_width, length))]
 
 
+def run_beside(layer, width, run, space, neighbour_width, length=20):
+    # wide line, with a neighbour of length `run` beside its middle
+    start = (length - run) / 2
+    return [(layer, (0, 0, width, length)),
+            (layer, (width + space, start, width + space + neighbour_width, start + run))]
+
+
+METALS = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+NARROW = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2}
+WIDE_LINE = {1: (0.3, 0.22), 2: (0.39, 0.24), 3: (0.39, 0.24), 4: (0.39, 0.24), 5: (0.39, 0.24)}
+
+
+def threshold_cases(level):
+    """Cases on either side of each threshold of Mn.e and Mn.f, so a slip by a factor of 2 fails."""
+    layer, narrow = METALS[level], NARROW[level]
+    width, space = WIDE_LINE[level]
+    below = space - 0.02
+    e_rule, f_rule = f"M{level}.e", f"M{level}.f"
+    return {
+        f"metal{level}_e_width": (beside(layer, width - 0.02, 5, below, narrow),
+                                  beside(layer, width + 0.02, 5, below, narrow), e_rule),
+        f"metal{level}_e_run": (run_beside(layer, 0.5, 0.9, below, narrow),
+                                run_beside(layer, 0.5, 1.1, below, narrow), e_rule),
+        f"metal{level}_e_space": (beside(layer, 0.5, 5, space + 0.01, narrow),
+                                  beside(layer, 0.5, 5, space - 0.01, narrow), e_rule),
+        f"metal{level}_f_width": (beside(layer, 9.5, 20, 0.5, 0.5), beside(layer, 10.5, 20, 0.5, 0.5), f_rule),
+        f"metal{level}_f_run": (run_beside(layer, 12, 9, 0.5, 0.5), run_beside(layer, 12, 11, 0.5, 0.5), f_rule),
+        f"metal{level}_f_space": (beside(layer, 12, 20, 0.65, 0.5), beside(layer, 12, 20, 0.55, 0.5), f_rule),
+    }
+
+
+THRESHOLDS = {
+    **{name: case for level in METALS for name, case in threshold_cases(level).items()},
+    "topmetal2_width": (beside(TOPMETAL2, 4.5, 60, 4.0, 2.0), beside(TOPMETAL2, 5.5, 60, 4.0, 2.0), "TM2.bR"),
+    "topmetal2_run": (run_beside(TOPMETAL2, 6, 45, 4.0, 2.0, length=60),
+                      run_beside(TOPMETAL2, 6, 55, 4.0, 2.0, length=60), "TM2.bR"),
+}
+
 CASES = {
     "lu_b": (tie_and_n_active(19.0), tie_and_n_active(21.0), "LU.b"),
     "metal1": (beside(METAL1, 0.5, 5, 0.22, 0.16) + [(METAL1, (-0.36, 0, -0.2, 1.0))],
@@ -64,6 +102,7 @@ CASES = {
     "metal2": (beside(METAL2, 0.4, 5, 0.24, 0.2), beside(METAL2, 0.4, 5, 0.22, 0.2), "M2.e"),
     "metal3_10um": (beside(METAL3, 12, 20, 0.6, 0.5), beside(METAL3, 12, 20, 0.5, 0.5), "M3.f"),
     "topmetal2": (beside(TOPMETAL2, 6, 60, 5.0, 2.0), beside(TOPMETAL2, 6, 60, 4.0, 2.0), "TM2.bR"),
+    **THRESHOLDS,
 }
 
 
