@@ -433,8 +433,9 @@ def cmfb(layout):
 
 BLOCKS = {"chopper_in": chopper_in, "cap_array": cap_array, "chopper_fb": chopper_fb, "cmfb": cmfb, "ota": ota}
 
-# block, x offset (um) and magnification in the picture of the core
-PICTURE = [("cap_array", 0, 1), ("ota", 200, 1), ("chopper_in", 310, 3), ("chopper_fb", 360, 3), ("cmfb", 410, 2)]
+# block and magnification in the picture of the core, left to right
+PICTURE = [("cap_array", 1), ("ota", 1), ("chopper_in", 3), ("chopper_fb", 3), ("cmfb", 2)]
+PICTURE_GAP = 10.0
 
 
 def picture(path):
@@ -444,12 +445,21 @@ def picture(path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("core")
-    for name, x, magnification in PICTURE:
+    x = 0.0
+    placed = []
+    for name, magnification in PICTURE:
         drawn = db.Layout()
         drawn.read(str(OUTPUT / f"{name}.gds"))
         cell = layout.create_cell(name)
         cell.copy_tree(drawn.cell(name))
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(magnification, 0, False, x, 40)))
+        box = cell.dbbox()
+        trans = db.DCplxTrans(magnification, 0, False, x - magnification * box.left, -magnification * box.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        placed.append(trans * box)
+        x += magnification * box.width() + PICTURE_GAP
+    for index, box in enumerate(placed):
+        if any(box.overlaps(other) for other in placed[index + 1:]):
+            raise SystemExit(f"{PICTURE[index][0]} overlaps another block in the picture")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
