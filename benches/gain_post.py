@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 from cupchop import measure  # noqa: E402
 from cupchop.benchio import main, vector  # noqa: E402
 
-TAIL = 2
+TAIL = 4
 TAIL_CURRENT = "i(@n.xdut.xcore.xota.xptail.nsg13_lv_pmos[ids])"
 LEVELS = (25e-3, -25e-3, 2.5e-3, -2.5e-3)
 
@@ -60,7 +60,7 @@ def gain_figures(record, vdd):
 
     first_stop = found[0][1]
     grid = measure.period_grid(time, chop, vdd, enable_at, first_stop)
-    settle = measure.settle_time(time, differential, grid, enable_at, tail=TAIL)
+    settle = measure.settle_time(time, differential, grid, enable_at)
 
     startup = startup_time(record, time, grid[-TAIL][0], grid[-1][1], enable_at)
 

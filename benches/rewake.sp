@@ -35,7 +35,7 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn) v(en) v(ready) v(xdut.chop) v(xdut.cal) v(srcp) v(srcn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 5n 68.6u 0 20n uic
+tran 5n 78.5u 0 20n uic
 write rewake.raw
 .endc
 .end

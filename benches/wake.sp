@@ -1,9 +1,8 @@
 cupchop wake bench: one wake at full scale, then zero input for the offset
 * Whole IP as transistors, with the calibration logic co-simulated (d_cosim). The supply ramps
 * from 0 V with no operating point, as at power-up, and en rises once it is up.
-* +25 mV holds two whole periods past ready, then 0 mV settles for about 11.7 us before the four
-* offset periods. The step decays with the loop's time constant, up to 1.2 us at ss_hot, and a
-* slower tail of about 1 uV input-referred, with a time constant near 10 us, is read with the offset.
+* +25 mV holds 4 periods past ready, then 0 mV settles for 12 us before the 8 offset periods.
+* The step decays with the loop's time constant, up to 1.2 us at ss_hot, to well under 0.1 uV.
 * Figures come from benches/wake_post.py on wake.raw.
 .param vcm=0.6
 .param vin1=25m
@@ -20,8 +19,8 @@ vrefsup refsup 0 pwl(0 0 1u {vdd})
 iiref refsup iref dc 5u
 
 * shunt through 50 ohm a side, 5 ns steps
-vsrcp srcp 0 pwl(0 {vcm+vin1/2} 30.7u {vcm+vin1/2} 30.705u {vcm})
-vsrcn srcn 0 pwl(0 {vcm-vin1/2} 30.7u {vcm-vin1/2} 30.705u {vcm})
+vsrcp srcp 0 pwl(0 {vcm+vin1/2} 34u {vcm+vin1/2} 34.005u {vcm})
+vsrcn srcn 0 pwl(0 {vcm-vin1/2} 34u {vcm-vin1/2} 34.005u {vcm})
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
@@ -38,7 +37,7 @@ cloadn outn 0 2p
 
 .control
 save v(outp) v(outn) v(en) v(ready) v(xdut.chop) v(xdut.cal) v(srcp) v(srcn) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 5n 50.7u 0 20n uic
+tran 5n 62.5u 0 20n uic
 write wake.raw
 .endc
 .end

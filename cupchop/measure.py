@@ -7,9 +7,6 @@ import numpy as np
 
 GAIN = 20.0
 CHOP_PERIOD = 2e-6
-# Whole chopper periods in an offset reading. The mean of whole periods cancels the ripple, so
-# more periods only add run time once the output has settled.
-OFFSET_PERIODS = 4
 
 
 class MeasureError(ValueError):
@@ -92,7 +89,7 @@ def period_grid(time, chop, vdd, enable, stop):
     return before + chopped
 
 
-def offset_uv(time, differential, spans, count=OFFSET_PERIODS):
+def offset_uv(time, differential, spans, count=8):
     """Input-referred offset: mean output over the first count whole periods, divided by the gain."""
     if len(spans) < count:
         raise MeasureError(f"{len(spans)} whole periods after ready, {count} needed")
@@ -109,7 +106,7 @@ def first_step(time, source, after):
     return None
 
 
-def settled_periods(time, differential, spans, after, count=OFFSET_PERIODS, tolerance_uv=2.0):
+def settled_periods(time, differential, spans, after, count=8, tolerance_uv=2.0):
     """The last count whole periods after a time, once the output has settled.
 
     The mean of the first half and of the second half must agree within tolerance_uv

@@ -115,6 +115,30 @@ of the decks that ``signoff sim`` wrote, same seeds, drawn blocks extracted):
   tail of the release, 38 and 62 % more than the settled ripple, so the wake keeps its
   full-scale periods after ``ready``.
 
+- Shorter records (``signoff sim``, nominal sample, drawn blocks extracted): the wake with two
+  full-scale periods after ``ready``, the step to 0 mV at 30.7 us and four offset periods
+  (50.7 us in place of 62.5 us), and the gain bench with 12 us levels read over their last two
+  periods (66.7 us in place of 82.6 us). A tt wake took 231 s of CPU against 277 s and a tt gain
+  run 315 s against about 414 s. But the earlier step leaves a slow tail in the output, about
+  1.6 uV input-referred 8 us after it and decaying with a time constant near 10 us, where the
+  step at 34 us leaves 0.13 uV. The offsets read -0.99 (tt), -1.10 (ss_hot), -0.91 (ss_cold)
+  and -1.02 uV (ff_hot) against -0.06 uV at tt before, so the offset was no longer read once
+  the output had settled to 1 uV. The ±2.5 mV levels, read 7.7 to 11.7 us after their steps,
+  read a small-signal gain of 19.928 V/V at ss_hot, vcm 0.3 V, against 19.942 to 19.953 V/V
+  at ss_hot in the CI run of c658fea. A wake
+  at zero input before the step (a probe of the same deck) settled to 0.02 uV by ``ready``, so
+  the tail comes with the step after a full-scale calibration. The benches keep their
+  lengths.
+
+- Time points at the chopper edges (copies of the tt wake deck run to 22 us, counted over the
+  chopping): the whole IP takes about 167 points in the 15 ns around each chopper edge and 131
+  in the 40 ns at the end of each blank. The core alone with ideal 1 ns controls (the trim
+  bench's deck, which has no XSPICE device and so runs at trtol 7) takes 68 and 53. The
+  controller's output bridges at 0.3 ns in place of 1 ns, the clock's at 3 ns, or ideal
+  capacitors in place of the cap_cmim decoupling each changed the counts by under 1 %, and
+  the bridges driving the pins without the kit buffers by 4 % (15 % less CPU, from fewer
+  devices). The largest difference left is the trtol of 1 that XSPICE imposes, which was not
+  tried apart (see the xtrtol runs above).
 - Where the time goes: ``perf`` on the first 100 s of the KLU trial's tt wake deck, with Sparse, put 64 % of the CPU in
   psp103.osdi and 16 % in the maths library, against 17 % in ngspice itself. The time goes with
   the MOSFET count times the Newton iterations, and 386 of the 552 MOSFETs of a whole-IP bench

@@ -24,10 +24,10 @@ def test_sine_offset_and_ripple_known_answer():
     assert measure.worst_ripple_mvpp(time, differential, spans) == pytest.approx(10.0, rel=1e-3)
 
 
-def test_offset_needs_four_periods():
-    time, chop, differential = sine_record(periods=4)
+def test_offset_needs_eight_periods():
+    time, chop, differential = sine_record(periods=6)
     spans = measure.periods(time, chop, VDD, 0, time[-1])
-    with pytest.raises(measure.MeasureError, match="4 needed"):
+    with pytest.raises(measure.MeasureError, match="8 needed"):
         measure.offset_uv(time, differential, spans)
 
 
