@@ -404,6 +404,20 @@ to the pin. The extracted tt wake at vcm 0.3 V, sample 1, read 0.04 ns, the same
 as with the pulse (0.302 against 0.300 uV, 10.71 against 10.69 mV pp), in 23 976 time points
 against 31 913 with the pulse (manual ngspice runs of the deck that ``signoff sim`` wrote).
 
+Chopper edges from the oscillator
+---------------------------------
+
+The oscillator's transition is a breakpoint, but the end of the bridge's 1 ns ramp is not, and
+the controller's ``adc_bridge`` sees the clock high at the first accepted time point after the
+transition. That point normally comes 2 ns after it, the same on every edge, so the half periods
+of the wake and gain records stay within 0.045 ns of 1000 ns. In the first run of the
+acquisition bench (tt, manual ngspice rerun of its deck with the clock saved) the ADC's
+sampling switches closed 83 ns before a chopper edge, the circuit still held the time step
+small, and a point fell 1 ns into the ramp. The controller saw that edge 1.045 ns earlier, and one
+half period read 1.003 ns short, which the 1 ns check failed. The acquisition bench compares two
+cores on the same controls, so it prints the half periods without judging them. The wake and gain
+benches step their inputs 400 ns or more before a chopper edge and keep the check.
+
 Headroom of G1's output stacks
 ------------------------------
 
@@ -436,6 +450,26 @@ same waveform written as a repeating PWL with corners along each edge and just a
 the run then finishes. It takes about 45 s of CPU a simulated us, because some 1650 transistors
 switch at every clock edge, so its record ends two chopper periods after ``ready``. trtol 7 would
 save 22 % and read 4.7 % high against trtol 1 at reltol 1e-4, so the bench keeps trtol 1.
+
+Logic power bench run time
+--------------------------
+
+Walking the whole wake, the bench took about 1300 s of CPU, the longest single run of the sign-off,
+and started late, so it ran alone at the end of CI. Its record now starts from the register state
+that the wake reaches at step 176, ten cycles before ``ready``: bench switches hold the step
+counter, the chopper divider and the trim and probe registers at their wake values for one
+clock-low phase after the reset release, and the deck reads all 19 bits back before the next
+edge and fails without a figure if any differs. The record is 6.75 us and takes about 300 s.
+It reads 8.4974 uW against 8.4978 uW for the whole wake (``signoff sim``, tt). The power during
+the wake itself, 9.16 uW, is no longer read.
+
+Two controllers in one deck
+---------------------------
+
+The acquisition bench first held two copies of the whole IP, one with the ADC's switched capacitor
+and one with a static load. ngspice stopped with a segmentation fault while setting up the second
+``d_cosim`` instance of the same Verilator library. The bench now holds one controller, one power
+switch and two cores on the same controls and switched rail.
 
 Power-up reset bench with the resized G1
 ----------------------------------------
