@@ -5,7 +5,7 @@ from pathlib import Path
 UNIT = "w=18.2u l=18.2u"  # 0.5 pF with its perimeter term
 CIN_UNITS = 20
 CFB_UNITS = 1
-DUMMIES = 30  # the ring around a 7 x 6 core
+DUMMIES = 30  # the ring around a core of 6 columns by 7 rows
 
 
 def units(prefix, top, bottom, count):

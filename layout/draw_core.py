@@ -168,21 +168,34 @@ def chopper_fb(layout):
 
 # ---------------------------------------------------------------- cap_array
 
-# Unit cap_cmim of 18.2 um on a 20.4 um pitch. The core is 7 columns by 6 rows inside a
+# Unit cap_cmim of 18.2 um on a 20.4 um pitch. The core is 6 columns by 7 rows inside a
 # ring of dummies; letters give the side of each core unit, bottom row first, and F marks
-# the feedback units. Turning the array by 180 degrees swaps p and n everywhere.
+# the feedback units. Mirroring the array about its vertical axis swaps p and n everywhere.
+# The columns alternate between the sides, so each side's Cin and its Cfb share one centroid,
+# half a pitch from the axis; a mirrored core cannot centre a single Cfb unit a side.
 UNIT = 18.2
 PITCH = 20.4
-CORE = ["npnpnpn", "pnpnpnp", "pnpFpnp", "npnFnpn", "npnpnpn", "pnpnpnp"]
+CORE = ["pnpnpn", "pnpnpn", "pnpnpn", "pnFFpn", "pnpnpn", "pnpnpn", "pnpnpn"]
 COLUMNS, ROWS = len(CORE[0]) + 2, len(CORE) + 2
 CENTRE = UNIT / 2
+WIDTH = (COLUMNS - 1) * PITCH + UNIT
+AXIS = WIDTH / 2
 # strap x spans within a unit (p side)
 STRIP_TM2 = (2.1, 6.1)
 STRIP_M4 = (3.0, 6.0)
 STRIP_FB = (8.1, 10.1)
-VG_BUS = (-10.5, -6.5)  # TopMetal2, below the array for p and above it for n
-PL_BUS = (-14.0, -11.0)  # Metal3
-FB_END = -16.0
+
+# Tracks below the array, (bottom, top) in um; every port leaves the bottom edge. A side joins
+# its columns in its own half on the near track and its column in the far half on a cross
+# track, p on the first and n on the second, so that each cross track passes under the other
+# side's port. Both far-half straps run down to the second cross track, so the two sides keep
+# equal lengths.
+VG_NEAR = (-8.5, -6.5)  # TopMetal1
+VG_CROSS = ((-12.5, -10.5), (-16.5, -14.5))
+PL_NEAR = (-20.5, -18.5)  # Metal3
+PL_CROSS = ((-23.5, -21.5), (-26.5, -24.5))
+VG_PORT = (AXIS - 5.5, AXIS - 1.5)  # TopMetal2 from the near track down, p side
+BOTTOM = -28.5
 
 
 def core_units():
@@ -191,11 +204,15 @@ def core_units():
     for row, letters in enumerate(CORE):
         for column, letter in enumerate(letters):
             if letter == "F":
-                units.append((column + 1, row + 1, "p" if row < len(CORE) // 2 else "n", True))
+                units.append((column + 1, row + 1, "p" if column < len(letters) // 2 else "n", True))
             else:
                 units.append((column + 1, row + 1, letter, False))
-    turned = {(COLUMNS - 1 - c, ROWS - 1 - r, "n" if side == "p" else "p", f) for c, r, side, f in units}
-    assert turned == set(units), "the core must turn into itself with p and n swapped"
+    mirrored = {(COLUMNS - 1 - c, r, "n" if side == "p" else "p", f) for c, r, side, f in units}
+    assert mirrored == set(units), "the core must mirror into itself with p and n swapped"
+    cin = [(c, r) for c, r, side, f in units if side == "p" and not f]
+    cfb = [(c, r) for c, r, side, f in units if side == "p" and f]
+    assert len(cfb) == 1 and tuple(sum(x) / len(cin) for x in zip(*cin)) == cfb[0], \
+        "Cin and Cfb of a side must share a centroid"
     return units
 
 
@@ -210,13 +227,76 @@ def dummy_bridge(cell, stack, trans):
     rect(cell, "TopMetal2", CENTRE - 1.0, -4.1, CENTRE + 1.0, 3.05, trans)
 
 
+def middle(span):
+    return sum(span) / 2
+
+
+def array_side(cell, trans, cross):
+    """One side's straps, tracks and ports, drawn as the p side through trans.
+
+    cross picks the cross tracks. The inner column of the near half carries its Metal4 strap
+    on down as the plate port.
+    """
+    units = [(c, r, f) for c, r, side, f in core_units() if side == "p"]
+    columns = sorted({c for c, r, f in units})
+    near = [c for c in columns if c * PITCH + CENTRE < AXIS]
+    far = next(c for c in columns if c not in near)
+    vg_cross, pl_cross = VG_CROSS[cross], PL_CROSS[cross]
+    port = max(near)
+
+    for column in columns:
+        x = column * PITCH
+        rows = [r for c, r, f in units if c == column]
+        plates = [r for c, r, f in units if c == column and not f]
+        # top plates
+        x1, x2 = x + STRIP_TM2[0], x + STRIP_TM2[1]
+        end = VG_NEAR[0] if column in near else VG_CROSS[1][0]
+        rect(cell, "TopMetal2", x1, end, x2, max(rows) * PITCH + UNIT - 0.5, trans)
+        for r in rows:
+            for offset in (-7, -5, -3, -1, 1, 3, 5, 7):
+                via(cell, "TopVia2", (x1 + x2) / 2, r * PITCH + CENTRE + offset, 2, 1, trans)
+        via(cell, "TopVia2", (x1 + x2) / 2, middle(VG_NEAR if column in near else vg_cross), 2, 1, trans)
+        # bottom plates
+        x1, x2 = x + STRIP_M4[0], x + STRIP_M4[1]
+        end = BOTTOM if column == port else PL_NEAR[0] if column in near else PL_CROSS[1][0]
+        rect(cell, "Metal4", x1, end, x2, max(plates) * PITCH + CENTRE + 1.0, trans)
+        levels = ([PL_NEAR] if column in near else []) + ([pl_cross] if column in (port, far) else [])
+        for level in levels:
+            via(cell, "Via3", (x1 + x2) / 2, middle(level), 6, 3, trans)
+        for r in plates:
+            via(cell, "Via4", (x1 + x2) / 2, r * PITCH + CENTRE, 6, 3, trans)
+
+    # near tracks
+    first, inner, outer = min(near) * PITCH, port * PITCH, far * PITCH
+    rect(cell, "TopMetal1", first + STRIP_TM2[0], VG_NEAR[0], VG_PORT[1], VG_NEAR[1], trans)
+    rect(cell, "Metal3", first + STRIP_M4[0], PL_NEAR[0], inner + STRIP_M4[1], PL_NEAR[1], trans)
+    # cross tracks
+    rect(cell, "TopMetal1", VG_PORT[0], vg_cross[0], outer + STRIP_TM2[1], vg_cross[1], trans)
+    rect(cell, "Metal3", inner + STRIP_M4[0], pl_cross[0], outer + STRIP_M4[1], pl_cross[1], trans)
+    # virtual ground port
+    rect(cell, "TopMetal2", VG_PORT[0], BOTTOM, VG_PORT[1], VG_NEAR[1], trans)
+    for level in (VG_NEAR, vg_cross):
+        via(cell, "TopVia2", middle(VG_PORT), middle(level), 2, 1, trans)
+
+    # feedback unit, straight down its column
+    fb_column, fb_row = next((c, r) for c, r, f in units if f)
+    x1, x2 = fb_column * PITCH + STRIP_FB[0], fb_column * PITCH + STRIP_FB[1]
+    rect(cell, "Metal4", x1, BOTTOM, x2, fb_row * PITCH + CENTRE + 1.0, trans)
+    via(cell, "Via4", (x1 + x2) / 2, fb_row * PITCH + CENTRE, 4, 3, trans)
+
+    side = "n" if cross else "p"
+    ports = [("TopMetal2", VG_PORT, "vg"), ("Metal4", (inner + STRIP_M4[0], inner + STRIP_M4[1]), "pl"),
+             ("Metal4", (x1, x2), "fb")]
+    for layer, (left, right), stem in ports:
+        box = trans * db.DBox(left, BOTTOM, right, BOTTOM + 1.0)
+        pin(cell, layer, box.left, box.bottom, box.right, box.top, stem + side)
+
+
 def cap_array(layout):
     cell = layout.create_cell("cap_array")
     unit = device(layout, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
     stack = device(layout, "via_stack", b_layer="Metal5", t_layer="TopMetal2", vn_columns=1,
                    vn_rows=1, vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
-    width, height = (COLUMNS - 1) * PITCH + UNIT, (ROWS - 1) * PITCH + UNIT
-    turn = db.DCplxTrans(1, 180, False, width, height)
 
     for column in range(COLUMNS):
         for row in range(ROWS):
@@ -243,42 +323,9 @@ def cap_array(layout):
                 rect(cell, "Metal5", x + CENTRE - 2, y + UNIT, x + CENTRE + 2, y + PITCH)
     pin(cell, "TopMetal2", -4.1, CENTRE - 1.0, -2.1, CENTRE + 1.0, "vss")
 
-    # The p-side wiring leaves below the array. The n side is the same wiring turned around.
-    units = [(c, r, f) for c, r, side, f in core_units() if side == "p"]
-    for side, trans in (("p", db.DCplxTrans()), ("n", turn)):
-        for column in range(1, COLUMNS - 1):
-            x = column * PITCH
-            rows = [r for c, r, f in units if c == column]
-            plates = [r for c, r, f in units if c == column and not f]
-            # top plates
-            x1, x2 = x + STRIP_TM2[0], x + STRIP_TM2[1]
-            rect(cell, "TopMetal2", x1, VG_BUS[0], x2, max(rows) * PITCH + UNIT - 0.5, trans)
-            for r in rows:
-                for offset in (-7, -5, -3, -1, 1, 3, 5, 7):
-                    via(cell, "TopVia2", (x1 + x2) / 2, r * PITCH + CENTRE + offset, 2, 1, trans)
-            # bottom plates
-            x1, x2 = x + STRIP_M4[0], x + STRIP_M4[1]
-            rect(cell, "Metal4", x1, PL_BUS[0], x2, max(plates) * PITCH + CENTRE + 1.0, trans)
-            via(cell, "Via3", (x1 + x2) / 2, sum(PL_BUS) / 2, 6, 3, trans)
-            for r in plates:
-                via(cell, "Via4", (x1 + x2) / 2, r * PITCH + CENTRE, 6, 3, trans)
-        rect(cell, "TopMetal2", PITCH + STRIP_TM2[0], VG_BUS[0],
-             (COLUMNS - 2) * PITCH + STRIP_TM2[1], VG_BUS[1], trans)
-        rect(cell, "Metal3", PITCH + STRIP_M4[0], PL_BUS[0],
-             (COLUMNS - 2) * PITCH + STRIP_M4[1], PL_BUS[1], trans)
-
-        # feedback unit, straight down the middle column
-        fb_column, fb_row = next((c, r) for c, r, f in units if f)
-        x1, x2 = fb_column * PITCH + STRIP_FB[0], fb_column * PITCH + STRIP_FB[1]
-        rect(cell, "Metal4", x1, FB_END, x2, fb_row * PITCH + CENTRE + 1.0, trans)
-        via(cell, "Via4", (x1 + x2) / 2, fb_row * PITCH + CENTRE, 4, 3, trans)
-
-        labels = [("TopMetal2", PITCH + STRIP_TM2[0], VG_BUS, "vg"),
-                  ("Metal3", PITCH + STRIP_M4[0], PL_BUS, "pl"),
-                  ("Metal4", x1, (FB_END, FB_END + 1.0), "fb")]
-        for layer, x, span, stem in labels:
-            box = trans * db.DBox(x, span[0], x + 2.0, span[1])
-            pin(cell, layer, box.left, box.bottom, box.right, box.top, stem + side)
+    # Both sides leave below the array; the n side is the p side mirrored about the axis.
+    array_side(cell, db.DCplxTrans(), 0)
+    array_side(cell, db.DCplxTrans(1, 180, True, WIDTH, 0), 1)
     return cell
 
 
