@@ -3,6 +3,8 @@
 * the G1 common-mode loop between cmfb (vcmc_drv) and the ota (vcmc), and the G2 common-mode
 * loop between its output sense (vcms_drv) and its CMFB amplifier (vcms).
 * tests/test_netlists.py keeps its instances equal to the core's.
+.include ../circuits/core_wires.spice
+
 .subckt core_open vdd vss vdd_sw en_late en_lateb inp inn outp outn o2p o2n fbsp fbsn vcmc_drv vcmc
 + vcms_drv vcms vgp vgn iref chop blank cal vg_rst o1_rst out_rst bias_en cmp_clk t0 t1 t2 t3 t4 t5 cmp
 
@@ -18,16 +20,26 @@ xbias vdd vss iref ben benb vcmi vsg_ref vocm ib_g1 ib_g2 bias
 
 * input network
 xchin vdd vss inp inn plp pln ci1 ci1b ci2 ci2b ci3 ci3b ci4 ci4b chopper_in
-xcaps vss plp pln vgp vgn fbp fbn cap_array
+xcaps vss plp_array pln_array vgp_array vgn_array fbp_array fbn_array cap_array
 xvg vss vgp vgn vcmi vgr vg_bias
 xchfb vdd vss fbsp fbsn fbp fbn cfa cfab cfb cfbb chopper_fb
 
 * first stage with its trim
 * The comparator runs from the switched rail, since it only works during calibration.
 xota vdd vss vgp vgn o1p o1n ib_g1 fl fr vcmc o1r o1rb ben benb vbn ibdac ota
-xcmfb vdd vss o1p o1n vsg_ref vcmc_drv vbn cmfb
+xcmfb vdd vss o1p_cmfb o1n_cmfb vsg_ref vcmc_drv vbn cmfb
 xdac vdd vss fl fr dt0 dt1 dt2 dt3 dt4 dt5 dt0b dt1b dt2b dt3b dt4b dt5b ibdac benb trim_dac
 xcmp vdd_sw vss o1p o1n cclk cmp comparator
+
+* wires between the drawn blocks, estimated from the floorplan in circuits/gen_core_wires.py
+xwire_vgp vss vgp_array vgp wire_vgp
+xwire_vgn vss vgn_array vgn wire_vgn
+xwire_plp vss plp_array plp wire_plp
+xwire_pln vss pln_array pln wire_pln
+xwire_fbp vss fbp_array fbp wire_fbp
+xwire_fbn vss fbn_array fbn wire_fbn
+xwire_o1p vss o1p o1p_cmfb wire_o1p
+xwire_o1n vss o1n o1n_cmfb wire_o1n
 
 * output chopper, second stage and output hold
 xchout vdd vss o1p o1n g2p g2n coa coab cob cobb chopper_out

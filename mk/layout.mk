@@ -21,7 +21,7 @@ LVS_TAPS_cmfb := Rtapn vdd well ntap1 a=24.3p p=50.6u;Rtapp vss sub ptap1 a=24.3
   Mdt1 vss vss vss sub sg13_lv_nmos w=3u l=5u;Mdt2 vss vss vss sub sg13_lv_nmos w=3u l=5u;\
   Mdn1 vss vss vss sub sg13_lv_nmos w=10u l=0.5u ng=2;Mdn2 vss vss vss sub sg13_lv_nmos w=10u l=0.5u ng=2
 
-.PHONY: layout layout-check layout-rules extracted
+.PHONY: layout layout-check layout-rules extracted wires
 
 # Magic's extraction of the drawn transistor blocks with the fingers merged, which the whole IP
 # simulates
@@ -39,6 +39,10 @@ extracted: layout
 	  python3 layout/merge_fingers.py build/extracted/magic/$$block.spice circuits/$$block.spice \
 	    build/extracted/merged/$$block.spice || exit 1; \
 	done
+
+# wire estimates between the drawn blocks, from their pins; the output is committed
+wires: layout
+	$(PYTHON_EXE) circuits/gen_core_wires.py
 
 # the own rule script alone, for CI; signoff runs the kit's DRC and LVS there
 layout-rules: layout

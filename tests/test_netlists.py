@@ -1,5 +1,8 @@
-"""The bench copy of the core with its loops opened must hold the same blocks as the core."""
+"""Netlists that must agree: the core and its bench copy with the loops opened, and the wire estimates
+and the drawn pins."""
+import os
 import re
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,3 +23,11 @@ def test_open_core_matches_core():
     for name, words in core.items():
         renamed = [OPENED.get(name, {}).get(index, word) for index, word in enumerate(words)]
         assert opened[name] == renamed, name
+
+
+def test_core_wires_current():
+    """circuits/core_wires.spice is what its generator writes from the drawn pins now."""
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    result = subprocess.run([python, str(ROOT / "circuits/gen_core_wires.py"), "--check"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
