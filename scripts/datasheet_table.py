@@ -22,7 +22,8 @@ MADE_FROM = {
     "powerup_reset": "extracted + schematic, gates",
     "standby": "extracted + schematic, gates",
     "blk_chopper_fb": "extracted",
-    "blk_out_hold": "schematic",
+    "blk_out_hold": "schematic, kit cells",
+    "blk_comparator": "schematic, kit cells",
     "blk_power_switch": "schematic, kit cells",
 }
 DEFAULT_FROM = "extracted + schematic"
