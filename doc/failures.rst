@@ -471,6 +471,29 @@ and one with a static load. ngspice stopped with a segmentation fault while sett
 ``d_cosim`` instance of the same Verilator library. The bench now holds one controller, one power
 switch and two cores on the same controls and switched rail.
 
+Recovery from the ADC's acquisitions
+------------------------------------
+
+With the ADC's capacitors reset to vdd/2 and reconnected at full scale, the sampled output first
+reads 7 to 10 mV past the static-load output (``acquire``, ``signoff sim`` at the four corners,
+nominal sample). The error halves about every 0.5 us at tt, as the closed loop's time constant of
+0.74 us (1.09 us at ss_hot, from the gain records' period means) predicts, and is under 1 mV after
+2 us. Below that, a part of the error changes sign at every chopper edge and decays much more
+slowly, so the last acquisition of four stays near 0.5 mV for the rest of its 6 us window, and
+the acquisition time to 0.1 % of full scale reads 3.4 to 5.4 us over the corners.
+
+A slow term of the same kind follows a full-scale input step, where the ripple grows to 27.6 mV
+pp at tt (gain bench, -25 mV level) and falls back over about 10 us, and follows calibration,
+where the wake's full-scale ripple is still 12.4 mV at ``ready`` against about 8 mV later. Each
+virtual ground's rhigh at 250 kohm in place of 1 Mohm (R*Ctot 2.8 us in place of 11 us, a trial
+in a scratch worktree at tt) cut that ripple at ``ready`` to 7.9 mV and the offset's tail to
+0.01 uV, so that term is the virtual grounds' bias. The acquisition read the same with it (4.40
+against 5.39 us worst, 0.9 to 1.4 mV left 2 us after connection in both), noise rose from 24.3
+to 26.5 nV/rtHz at ss_hot, the full-scale gain fell by 0.12 %, and the loop and noise benches'
+DC paths would have had to follow. The acquisition is set by the closed loop's response to the
+kick, which only more G1 transconductance at the same phase margin would speed up, so the design
+keeps its bias and the datasheet gives the acquisition time as the ADC's rule.
+
 Power-up reset bench with the resized G1
 ----------------------------------------
 
