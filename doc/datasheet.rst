@@ -132,18 +132,40 @@ every half period and has no mean. The model's records below put a single sample
 phase up to 119 uV off at the input, and a reading averaged over one period 45.0 uV off at
 worst, mostly from noise.
 
-The 2 pF a side of the benches is a static load. An ADC that resets its sampling capacitor and
-reconnects it for each acquisition disturbs the output for about the loop's time constant; the
-fourth design review measured full-scale samples 2.8 to 4.0 mV off the static-load output in a
-tt run with the capacitors reset to vdd/2 and reconnected for 1 us every 4.1 us. The
-acquisition time to 0.1 % of full scale is not characterised yet (R4-12). A hand estimate,
-ln(1000) closed-loop time constants with the model's bandwidth of 184 kHz at ss_hot, gives
-about 6.0 us.
+The 2 pF a side of the row benches is a static load. A sampling ADC resets its capacitor and
+reconnects it for each acquisition, and the output then takes time to recover. The ``acquire``
+bench measures it at full scale (+25 mV, vcm 0.6 V): the IP's controller and power switch with
+two cores on the same controls, one driving the ADC (2 pF a side reset to vdd/2 and reconnected
+through 200 ohm, four acquisitions of 6 us that start 0.04 to 0.79 us after a chopper edge,
+0.1 pF of wiring on each pin) and one with the static 2 pF. At connection the sampled output
+drops by the charge it shares, overshoots the static one by 7 to 11 mV 0.3 us later, and is
+within 0.7 to 1.7 mV of it 2 us after connection, decaying with the closed loop's time constant
+(0.74 us at tt, 1.09 us at ss_hot). Below that a small term that changes sign at each chopper
+edge decays more slowly.
+
+============================================  =========  =========  =========  =========
+Acquisition (``acquisition`` row, reported)   tt         ss_hot     ss_cold    ff_hot
+============================================  =========  =========  =========  =========
+to 0.1 % of full scale, worst of four phases  5.39 us    3.76 us    3.42 us    5.39 us
+============================================  =========  =========  =========  =========
+
+The acquisition time is taken from connection until the sampled less the static output stays
+within 0.5 mV, at every instant except from 5 ns before a chopper edge to 300 ns after it, where
+the hold is open or its pins settle after reconnecting with the ADC on them. So the ADC's rule
+at full scale is: keep the capacitor connected for at least 5.4 us before it samples, and
+sample more than 50 ns after the end of a blank. A shorter acquisition is off by 3.9 to 5.0 mV
+after 1 us (``error_1us_mv`` of the bench) and by up to 1.7 mV after 2 us. The figures are from
+the CI run of the Characteristics table. The recovery is the closed loop's
+response to the charge the ADC takes, and a faster one needs more G1 transconductance at the
+same phase margin; a 4 times faster virtual-ground bias was tried and did not shorten it
+(``doc/failures.rst``, 'Recovery from the ADC's acquisitions').
+
+.. image:: plots/acquire.png
 
 Characteristics
 ---------------
 
-Every figure in this table is from one clean-clone CI run (``bash .ci/run``, commit c658fea):
+Every figure in this table is from one clean-clone CI run (``bash .ci/run``, commit 8d524b5):
 the IP's sign-off, ``signoff run signoff/cupchop.toml``, with the five drawn blocks simulated
 from their extraction (``cap_array``, and ``chopper_in``, ``chopper_fb``, ``ota`` and ``cmfb``
 with their fingers merged) and the other blocks as schematics. Rows with mismatch use 4
@@ -172,7 +194,7 @@ Power and standby
 -----------------
 
 The IP draws 130.4 uW at tt: 121.9 uW in the analog part and 8.5 uW in the controller (both
-rows from the CI run of the Characteristics table, commit c658fea).
+rows from the CI run of the Characteristics table, commit 8d524b5).
 
 * The ``power`` row, 121.9 uW (gain bench, vcm 0.3, 0.6 and 0.9 V), is the mean current from
   ``vdd`` times vdd over the whole chopper periods after ``ready``, with the bench's reference
@@ -180,9 +202,11 @@ rows from the CI run of the Characteristics table, commit c658fea).
   the power switch and the controller's pin buffers as transistors, but not the controller,
   which runs in d_cosim and draws nothing there.
 * The ``logic_power`` row, 8.5 uW, is the controller's own supply current at tt: its gate-level
-  netlist on the kit's cells, clocked at 8 MHz through a whole wake, averaged over two chopper
-  periods after ``ready`` (9.2 uW during the wake). The netlist has no clock tree and no wiring,
-  which the routed block adds.
+  netlist on the kit's cells, clocked at 8 MHz and averaged over two chopper periods after
+  ``ready``. The bench starts it from the register state that the wake reaches ten cycles
+  before ``ready``, which it loads and reads back, so it does not read the wake itself (9.2 uW
+  in an earlier whole-wake run of the same netlist). The netlist has no clock tree and no
+  wiring, which the routed block adds.
 
 With ``en`` low the IP draws 0.68 uA from ``vdd`` at ff_hot (``standby`` row, 1.32 V, 110 C),
 with the reference off, the clock running, and the controller as its gate-level netlist on the
@@ -195,7 +219,7 @@ The ``ota_offset`` bench holds G1 (the drawn ``ota`` and ``cmfb``, extracted) wi
 in DC feedback, with its bias and ``vsg_ref`` from the bias block, and sweeps the trim code. It
 then runs the SAR as the controller does, with the comparator and the open output chopper on
 o1, on the same mismatch samples. The figures are from its runs in the CI run of the
-Characteristics table (commit c658fea).
+Characteristics table (commit 8d524b5).
 
 ==========================================  ======================  =========================
 Figure (G1 input offset)                    tt, 8 samples           four corners, 32 samples
@@ -235,9 +259,9 @@ for a 3-sigma sample at tt:
   cancellation and 10 % mismatch gives 16 aC an edge, or 16 pA at 1 MHz, which G1 cancels with
   16 pA / 320 uS = 0.05 uV.
 
-The sum is about 1 uV at 3 sigma. The mismatch runs of the offset row read -2.47 to 2.81 uV in
+The sum is about 1 uV at 3 sigma. The mismatch runs of the offset row read -2.48 to 2.83 uV in
 the CI run of the Characteristics table, and each sample reads the same at vcm 0.3 and 0.9 V
-within 0.073 uV, so the figure no longer changes from run to run. The worst samples, at
+within 0.087 uV, so the figure no longer changes from run to run. The worst samples, at
 ff_hot, read up to 2.8 times the estimate, so a term of that size is missing from it. The
 model's hand terms give at most 0.49 uV over its 1000 wakes (G2 term and injection,
 ``make model-records``). Before the benches had exact clock edges (R4-1 of the fourth design
@@ -253,13 +277,13 @@ Model
 ``model/cupchop_model.py`` is a behavioural model of the IP, written as its equations. Its
 parameters come from block simulations that the model bench (``model/model_bench.py``) runs at
 each corner on the same netlists as the whole-IP benches, the drawn blocks extracted. The
-figures below are from the model bench in the CI run of the Characteristics table (commit c658fea).
+figures below are from the model bench in the CI run of the Characteristics table (commit 8d524b5).
 
 ================  ========================================  ============  ============  ============  ============
 Figure            Source                                    tt            ss_hot        ss_cold       ff_hot
 ================  ========================================  ============  ============  ============  ============
-Cu                drawn array, Cin couplings over 20 units  501.4 fF      551.2 fF      551.0 fF      451.8 fF
-C_vg, parasitic   drawn array to ground, and G1's input     1.76 pF       1.63 pF       1.81 pF       1.40 pF
+Cu                drawn array, Cin couplings over 20 units  501.4 fF      551.3 fF      551.0 fF      451.9 fF
+C_vg, parasitic   drawn array to ground, and G1's input     1.65 pF       1.52 pF       1.70 pF       1.29 pF
 gm1               G1 deck, o1 shorted, 1 kHz                319 uS        244 uS        353 uS        256 uS
 G1 gain           G1 deck, 1 Hz                             64.8 dB       60.6 dB       64.9 dB       61.2 dB
 C_o1              G1 deck, test current at 1 MHz            62.5 fF       68.7 fF       63.4 fF       63.1 fF
@@ -270,16 +294,16 @@ G2 gain           G2 deck, DC slope into 2.5 pF             30.2 dB       29.5 d
 G2 gain at 0.5 V  G2 deck, share of the peak slope          90.1 %        78.4 %        85.9 %        91.9 %
 C_g2              G2 deck, gate capacitance less Cc         331 fF        315 fF        328 fF        332 fF
 Cc                cap deck, stage2's Miller size            8.01 pF       8.81 pF       8.80 pF       7.21 pF
-loop gain T       model, full scale                         1549          807           1486          1102
-bandwidth         model                                     259 kHz       184 kHz       262 kHz       234 kHz
-settling          model, from en                            15.6 us       17.4 us       15.6 us       16.1 us
-noise             model, at the shunt                       19.1 nV/rtHz  24.2 nV/rtHz  16.4 nV/rtHz  24.0 nV/rtHz
-gain              model, +25 mV                             19.985 V/V    19.974 V/V    19.985 V/V    19.980 V/V
-gain              transistors, +25 mV                       19.989 V/V    19.983 V/V    20.015 V/V    19.978 V/V
-gain error        model against transistors                 0.018 %       0.048 %       0.151 %       0.009 %
+loop gain T       model, full scale                         1563          813           1498          1114
+bandwidth         model                                     261 kHz       185 kHz       264 kHz       237 kHz
+settling          model, from en                            15.6 us       17.3 us       15.5 us       16.0 us
+noise             model, at the shunt                       18.9 nV/rtHz  24.0 nV/rtHz  16.3 nV/rtHz  23.8 nV/rtHz
+gain              model, +25 mV                             19.998 V/V    19.985 V/V    19.996 V/V    19.994 V/V
+gain              transistors, +25 mV                       19.990 V/V    19.984 V/V    20.016 V/V    19.979 V/V
+gain error        model against transistors                 0.041 %       0.005 %       0.098 %       0.074 %
 ================  ========================================  ============  ============  ============  ============
 
-The cross couplings of the drawn array are 7.9 fF (the other side's input plate) and 0.35 fF
+The cross couplings of the drawn array are 4.2 fF (the other side's input plate) and 0.47 fF
 (the other side's feedback plate) onto each virtual ground, at every corner.
 
 The gain is the ratio of the unit counts, less the cross couplings, through the finite loop
@@ -431,12 +455,12 @@ device with the summed width and junction areas, keeping every wiring capacitor
 DAC, G2, the comparator, the bias, the virtual-ground bias, the hold, the switch drivers and the
 power switch are not drawn; the power switch's 75 pF of cap_cmim decoupling is meant to sit over
 the logic. The sizes are of the GDS that ``make layout`` draws, and the rows are from the blocks'
-own sign-offs in the CI run of commit c658fea.
+own sign-offs in the CI run of commit 8d524b5.
 
 ============  ===================  ===========  ============================================
 Block         Size (um)            Area (um2)   Own row, extracted (worst over corners)
 ============  ===================  ===========  ============================================
-cap_array     189.6 x 193.0        36 593       Cin/Cfb within 1 % of 20: 0.036 %
+cap_array     169.2 x 214.0        36 209       Cin/Cfb within 1 % of 20: 0.038 %
 ota           104.0 x 81.8         8 506        capacitance on o1 at most 60 fF: 53.9 fF
 cmfb          24.8 x 23.4          579          common-mode gm 8.7 to 14.5 uS: 10.2 to 12.6 uS
 chopper_in    17.6 x 19.8          348          (Ron + 50 ohm) x 10 pF at most 40 ns: 35.5 ns
@@ -448,9 +472,14 @@ with dummies at both ends, and paired nets run on mirrored tracks from a table i
 ``layout/draw_ota.py``. Its extraction puts -0.068 to -0.039 fF between c_o1p and c_o1n over the
 corners (a reported row of the ``ota`` configuration).
 
-The five drawn blocks add up to 46 213 um2. The blocks that are not drawn are not counted, and
-the core's assembly and the wires between the blocks are not drawn yet (R4-6 of the fourth
-design review).
+The five drawn blocks add up to 45 829 um2. The blocks that are not drawn are not counted, and
+the core's assembly is not drawn. The array's differential ports all leave its bottom edge,
+mirrored about its axis, so that the OTA can sit under it with its virtual-ground pins on that
+axis. The wires between the drawn blocks are estimates: ``circuits/gen_core_wires.py`` states
+that floorplan (the CMFB and the two choppers under the OTA) and types out one RC section a net
+into ``circuits/core_wires.spice``, which the whole-IP benches simulate with the extractions
+(vg 12 um and 0.9 fF a side, the input plates 267 um and 22.7 fF, the feedback plates 244 um and
+20.9 fF, o1 71 um and 4.4 fF).
 
 The controller alone, through the stock flow (``flow/run_flow.sh``, ``flow`` bench of the CI
 run): 158 cells, 34 of them flip-flops, 2 918 um2 of cells in an 8 578 um2 core (34 %
@@ -465,7 +494,7 @@ Plots
 -----
 
 Unless a caption says otherwise, each plot is drawn from the records and ``spec/values.csv`` of
-the CI run of the Characteristics table (commit c658fea, extracted core), by
+the CI run of the Characteristics table (commit 8d524b5, extracted core), by
 ``scripts/plot_benches.py`` (wake and gain) or ``scripts/plot_results.py`` (the others).
 
 .. image:: plots/wake.png
@@ -487,7 +516,7 @@ at each corner and input common mode (``gain`` and ``function`` rows).
 The differential output over the last whole chopper period at +25 mV before the step to 0 mV,
 less its mean: the wake bench at tt, vcm 0.3 V, sample 1. The flat parts are the hold through
 each blank. The spikes, under 1 ns wide, come as the blank begins and the hold opens and as
-the hold closes again, and set most of the peak-to-peak of this run (10.7 mV in its worst
+the hold closes again, and set most of the peak-to-peak of this run (10.8 mV in its worst
 period); the step of about 1.3 mV that follows holds through the blank, and the ramp between
 the blanks is about 2 mV.
 
@@ -508,8 +537,7 @@ The model's gain against the transistors' at +25 mV at each corner (model bench)
 .. image:: plots/edge.png
 
 The output hold around the first chopper edge after ``ready`` at +25 mV, vcm 0.9 V, at tt and
-ss_cold. ``o2`` dips by up to 0.55 V while the feedback capacitors recharge and recovers within
-40 to 60 ns, while the pins hold. The records are the wake bench with ``o2`` saved and cut at
-34 us, from ``signoff sim`` runs of commit e7c0553 with all five drawn blocks extracted, drawn by
-``scripts/plot_benches.py --edge``. No circuit has changed since; the two choppers were then
-simulated from their extraction with every finger a device, not merged.
+ss_cold. ``o2`` dips by up to 0.56 V while the feedback capacitors recharge and recovers within
+40 to 60 ns, while the pins hold. The records are the wake decks of mismatch sample 1 from the
+CI run of the Characteristics table, rerun by hand with ``o2`` saved and cut at 34 us, and
+drawn by ``scripts/plot_benches.py --edge``.

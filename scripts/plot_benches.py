@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the raw files of signoff sim runs of the wake and gain benches."""
+"""Datasheet plots from the raw files of signoff sim runs of the wake, gain and acquire benches."""
 import argparse
 import sys
 from pathlib import Path
@@ -12,7 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from cupchop import rawfile  # noqa: E402
+from benches import acquire_post  # noqa: E402
+from cupchop import measure, rawfile  # noqa: E402
 
 
 def trim_code(record, vdd):
@@ -81,12 +82,33 @@ def plot_edge(raws, out, title):
     figure.savefig(out, dpi=80)
 
 
+def plot_acquire(raw, out, vdd, title):
+    """Sampled less static output after each connection, at the instants where sampling is allowed."""
+    record = rawfile.read(raw)
+    time = record["time"]
+    error = (record["v(adcp)"] - record["v(adcn)"]) - (record["v(refp)"] - record["v(refn)"])
+    allowed = acquire_post.sampling_allowed(time, record["v(chop)"], vdd)
+    ready_at = measure.first_crossing(time, record["v(ready)"], vdd / 2)
+    figure, axis = plt.subplots(figsize=(7, 3.4))
+    for start, stop in acquire_post.acquisitions(time, record["v(acq)"], ready_at):
+        window = (time >= start) & (time <= stop)
+        shown = np.where(allowed[window], error[window] * 1e3, np.nan)
+        axis.plot((time[window] - start) * 1e6, shown, label=f"from {start * 1e6:.2f} us")
+    for level in (-0.5, 0.5):
+        axis.axhline(level, color="grey", linewidth=0.8, linestyle="--")
+    axis.set_ylim(-3, 12)
+    axis.set_ylabel("sampled - static (mV)")
+    axis.legend(fontsize=7)
+    finish(figure, [axis], title, out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wake", type=Path)
     parser.add_argument("--gain", type=Path)
     parser.add_argument("--edge", nargs=3, action="append", metavar=("LABEL", "RAW", "VDD"),
                         help="a wake record with o2 saved, for the edge plot; give it once per corner")
+    parser.add_argument("--acquire", type=Path, help="an acquire record")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--label", default="tt, schematic")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
@@ -96,6 +118,9 @@ def main():
         plot_wake(arguments.wake, arguments.out / "wake.png", arguments.vdd, f"wake bench, {arguments.label}")
     if arguments.gain:
         plot_gain(arguments.gain, arguments.out / "gain.png", f"gain bench, {arguments.label}")
+    if arguments.acquire:
+        plot_acquire(arguments.acquire, arguments.out / "acquire.png", arguments.vdd,
+                     f"ADC capacitors reset and reconnected at full scale, {arguments.label}")
     if arguments.edge:
         raws = [(label, Path(raw), float(vdd)) for label, raw, vdd in arguments.edge]
         plot_edge(raws, arguments.out / "edge.png", "output hold at a chopper edge, +25 mV, vcm 0.9 V, extracted core")
