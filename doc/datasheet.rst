@@ -155,7 +155,8 @@ the hold is open or its pins settle after reconnecting with the ADC on them. So 
 at full scale is: keep the capacitor connected for at least 5.4 us before it samples, and
 sample more than 50 ns after the end of a blank. A shorter acquisition is off by 3.9 to 5.0 mV
 after 1 us (``error_1us_mv`` of the bench) and by up to 1.7 mV after 2 us. The figures are from
-the CI run of the Characteristics table. The recovery is the closed loop's
+the CI run of the Characteristics table, with the drawn blocks extracted. The recovery is the
+closed loop's
 response to the charge the ADC takes, and a faster one needs more G1 transconductance at the
 same phase margin; a 4 times faster virtual-ground bias was tried and did not shorten it
 (``doc/failures.rst``, 'Recovery from the ADC's acquisitions').

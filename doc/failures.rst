@@ -475,10 +475,10 @@ Recovery from the ADC's acquisitions
 ------------------------------------
 
 With the ADC's capacitors reset to vdd/2 and reconnected at full scale, the sampled output first
-reads 7 to 10 mV past the static-load output (``acquire``, ``signoff sim`` at the four corners,
-nominal sample). The error halves about every 0.5 us at tt, as the closed loop's time constant of
-0.74 us (1.09 us at ss_hot, from the gain records' period means) predicts, and is under 1 mV after
-2 us. Below that, a part of the error changes sign at every chopper edge and decays much more
+reads 7 to 11 mV past the static-load output (``acquire`` in the clean-clone CI run of 8d524b5,
+four corners, drawn blocks extracted). The error halves about every 0.5 us at tt, as the closed
+loop's time constant of 0.74 us (1.09 us at ss_hot, from the period means of ``signoff sim`` gain
+records) predicts, and is within 0.7 to 1.7 mV 2 us after connection. Below that, a part of the error changes sign at every chopper edge and decays much more
 slowly, so the last acquisition of four stays near 0.5 mV for the rest of its 6 us window, and
 the acquisition time to 0.1 % of full scale reads 3.4 to 5.4 us over the corners.
 
