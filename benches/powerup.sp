@@ -1,7 +1,7 @@
 cupchop powerup bench: wake with the controller's flip-flops started in harmful states
 * Gate-level controller (scripts/synth_ctrl.sh) and core as transistors at the corner under test.
 * The supply ramps from 0 V with en low and no operating point. While vdd_sw comes up after en
-* rises, bench switches hold the step counter at READY_AT (186) and the reset synchroniser at 11,
+* rises, bench resistors hold the step counter at READY_AT (186) and the reset synchroniser at 11,
 * and let go before en_late rises; en_late must then clear both, so ready waits for calibration.
 * The forced states and their reset are read by benches/powerup_reset.sp, which stops 60 ns after
 * en_late rises; this deck would read ready against calibration and the trim code, but stops on
@@ -10,8 +10,23 @@ cupchop powerup bench: wake with the controller's flip-flops started in harmful 
 .param vcm=0.6
 .param vin=25m
 .csparam half={vdd/2}
-* bench circuit (supplies, clock, en, power switch, controller, core, forcing switches)
+* power switch, controller, core and forcing resistors
 .include benches/powerup_circuit.spice
+* no step over 4 ns while vdd_sw ramps (benches/gen_rail_steps.py)
+.include benches/rail_steps_wake.spice
+
+* supplies, ramped with en low
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrefsup refsup 0 pwl(0 0 1u {vdd})
+
+* 8 MHz clock as a sine through 50 ohm; the controller's own clock gate squares it
+vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
+rclk clksrc clk 50
+ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
+ren ensrc en 50
+
+* forced states, let go at 2.065 us, about 24 ns before en_late rises at tt
+vforce force 0 pwl(0 0 2u 0 2.001u 1 2.065u 1 2.066u 0)
 
 .control
 save v(en) v(en_late) v(cal) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)

@@ -1,18 +1,14 @@
-* Power-up bench circuit, shared by benches/powerup.sp and benches/powerup_reset.sp:
-* gate-level controller (scripts/synth_ctrl.sh), power switch, pin buffers and core at the
-* corner under test, with bench switches that hold ten flip-flops in harmful states until
-* 2.065 us. The decks set vcm, vin and half.
+* Power-up bench circuit, shared by the power-up decks: gate-level controller
+* (scripts/synth_ctrl.sh), power switch, pin buffers and core at the corner under test, with bench
+* resistors that hold ten flip-flops in harmful states while node force is high. Each deck brings
+* its supplies (vdd, and refsup for the reference), clk, en and force, and sets vcm, vin and half.
 * The d_cosim benches get trtol 1 from ngspice's XSPICE rule; the power-up decks have no XSPICE
 * device, so this circuit asks for the same time-step control (doc/failures.rst, 'Stops on NaN').
 .option trtol=1
 .include circuits/core.spice
-* no step over 4 ns while vdd_sw ramps (benches/gen_rail_steps.py)
-.include benches/rail_steps_wake.spice
 .include build/rtl/cupchop_ctrl_gates.spice
 
-* supplies; the reference has its own bench supply
-vdd vdd 0 pwl(0 0 1u {vdd})
-vrefsup refsup 0 pwl(0 0 1u {vdd})
+* reference on its own bench supply
 iiref refsup iref dc 5u
 
 * +25 mV through 50 ohm a side
@@ -20,12 +16,6 @@ vsrcp srcp 0 {vcm+vin/2}
 vsrcn srcn 0 {vcm-vin/2}
 rsrcp srcp inp 50
 rsrcn srcn inn 50
-
-* 8 MHz clock as a sine through 50 ohm; the controller's own clock gate squares it
-vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
-rclk clksrc clk 50
-ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
-ren ensrc en 50
 
 * power switch and isolation
 xpsw vdd 0 en vdd_sw en_late en_lateb ready_sw t0 t1 t2 t3 t4 t5 ready trim0 trim1 trim2 trim3
@@ -59,19 +49,17 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * harmful start states
-* Each switch ties a flop's slave storage node (net5 of sg13g2_dfrbpq_1, which Q follows) to
-* vdd_sw or ground. They open at 2.065 us, about 24 ns before en_late rises at tt.
+* Each bench resistor ties a flop's slave storage node (net5 of sg13g2_dfrbpq_1, which Q follows)
+* to vdd_sw or ground through 500 ohm times 1/force, so it lets go as smoothly as force falls.
+* An ideal switch that opened at once stopped the en-high bench on a NaN at ss_cold.
 * step[2:0] is bit_cycle[2:0] in the netlist, since SAR_START is a multiple of 8.
-vforce force 0 pwl(0 0 2u 0 2.001u 1 2.065u 1 2.066u 0)
-.model force_sw sw vt=0.5 vh=0 ron=500 roff=1e12
-sstep0 xctrl.x103.net5 0 force 0 force_sw
-sstep1 xctrl.x104.net5 vdd_sw force 0 force_sw
-sstep2 xctrl.x105.net5 0 force 0 force_sw
-sstep3 xctrl.x106.net5 vdd_sw force 0 force_sw
-sstep4 xctrl.x107.net5 vdd_sw force 0 force_sw
-sstep5 xctrl.x108.net5 vdd_sw force 0 force_sw
-sstep6 xctrl.x109.net5 0 force 0 force_sw
-sstep7 xctrl.x110.net5 vdd_sw force 0 force_sw
-ssync0 xctrl.x111.net5 vdd_sw force 0 force_sw
-ssync1 xctrl.x112.net5 vdd_sw force 0 force_sw
-
+bstep0 xctrl.x103.net5 0 i=v(force)*v(xctrl.x103.net5)/500
+bstep1 xctrl.x104.net5 vdd_sw i=v(force)*(v(xctrl.x104.net5)-v(vdd_sw))/500
+bstep2 xctrl.x105.net5 0 i=v(force)*v(xctrl.x105.net5)/500
+bstep3 xctrl.x106.net5 vdd_sw i=v(force)*(v(xctrl.x106.net5)-v(vdd_sw))/500
+bstep4 xctrl.x107.net5 vdd_sw i=v(force)*(v(xctrl.x107.net5)-v(vdd_sw))/500
+bstep5 xctrl.x108.net5 vdd_sw i=v(force)*(v(xctrl.x108.net5)-v(vdd_sw))/500
+bstep6 xctrl.x109.net5 0 i=v(force)*v(xctrl.x109.net5)/500
+bstep7 xctrl.x110.net5 vdd_sw i=v(force)*(v(xctrl.x110.net5)-v(vdd_sw))/500
+bsync0 xctrl.x111.net5 vdd_sw i=v(force)*(v(xctrl.x111.net5)-v(vdd_sw))/500
+bsync1 xctrl.x112.net5 vdd_sw i=v(force)*(v(xctrl.x112.net5)-v(vdd_sw))/500

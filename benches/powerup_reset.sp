@@ -1,6 +1,6 @@
 cupchop powerup_reset bench: the controller's flip-flops forced into harmful states, then reset
 * The circuit of the power-up bench (benches/powerup_circuit.spice) run until 60 ns after en_late
-* rises. Bench switches hold the step counter at READY_AT (186) and the reset synchroniser at 11
+* rises. Bench resistors hold the step counter at READY_AT (186) and the reset synchroniser at 11
 * while vdd_sw comes up, and let go 24 ns before en_late rises at tt. reset_cleared = 1 when all
 * ten flip-flops read 0 just before en_late rises, so the controller leaves reset from its reset
 * state; forced_ok = 1 when the states were held as planned and let go before en_late.
@@ -8,8 +8,23 @@ cupchop powerup_reset bench: the controller's flip-flops forced into harmful sta
 .param vcm=0.6
 .param vin=25m
 .csparam half={vdd/2}
-* bench circuit (supplies, clock, en, power switch, controller, core, forcing switches)
+* power switch, controller, core and forcing resistors
 .include benches/powerup_circuit.spice
+* no step over 4 ns while vdd_sw ramps (benches/gen_rail_steps.py)
+.include benches/rail_steps_wake.spice
+
+* supplies, ramped with en low
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrefsup refsup 0 pwl(0 0 1u {vdd})
+
+* 8 MHz clock as a sine through 50 ohm; the controller's own clock gate squares it
+vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
+rclk clksrc clk 50
+ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
+ren ensrc en 50
+
+* forced states, let go at 2.065 us, about 24 ns before en_late rises at tt
+vforce force 0 pwl(0 0 2u 0 2.001u 1 2.065u 1 2.066u 0)
 * At reltol 1e-3 the run with the resized G1 stopped on 'timestep too small' 5 ns after en_late
 * rose, on the reference node (doc/failures.rst, 'Stops on NaN'); at 1e-4 it runs through.
 .option reltol=1e-4
@@ -26,7 +41,7 @@ meas tran t_en when v(en)=$&half rise=1
 meas tran t_late when v(en_late)=$&half rise=1
 meas tran t_release when v(force)=0.5 fall=1
 
-* forced states, 1 ns before the switches open
+* forced states, 1 ns before force falls
 let t_probe = t_release - 1e-9
 meas tran q0 find v(xctrl.bit_cycle_0_) at=$&t_probe
 meas tran q1 find v(xctrl.bit_cycle_1_) at=$&t_probe

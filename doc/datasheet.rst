@@ -36,7 +36,8 @@ outp, outn      out        20 x (inp - inn) around vdd/2, into 2 pF a side, held
                            after each chopper edge
 iref            in         5 uA sunk into the IP, off in standby
 clk             in         8 MHz
-en              in         asynchronous enable, which also switches the logic's supply
+en              in         asynchronous enable, which also switches the logic's supply; may be
+                           high while the supply ramps
 ready           out        high once calibrated and settled, 0 while ``en`` is low
 trim0 to trim5  out        calibrated code, valid while ``ready`` is high, 0 while disabled
 ==============  =========  ====================================================================
@@ -86,8 +87,13 @@ again 7 to 11 ns after the output chopper has closed. Each feedback capacitor re
 ``o2`` (0.25 pC at full scale) while the pins hold their value on the ADC's capacitors.
 
 The controller, its buffers, the switch drivers and the comparator run from ``vdd_sw``, which a
-PMOS header switches on with ``en``. ``en_late`` rises once ``vdd_sw`` is within about 5 % of
-vdd and releases the controller's reset. Every switch gate that must sit high while disabled is
+PMOS header switches on with ``en``. ``en_late`` rises once vdd has passed a supply level of
+about 0.8 V (0.57 to 0.95 V over the corners) and ``vdd_sw`` is within about 10 % of vdd, and
+releases the controller's reset. Below that level the reset is held whatever ``en`` does, so
+``en`` may be tied high or be high while the supply comes up. With ``en`` tied high, ``en_late``
+rises at vdd = 0.73 to 1.06 V on a 1 us ramp and 0.62 to 0.97 V on a 20 us ramp (rows
+``powerup_en_high_vdd`` and ``powerup_slow_ramp_vdd``, every corner). The level's branch draws
+about 2.6 uA while enabled. Every switch gate that must sit high while disabled is
 driven by an always-on NAND of ``en_late``, the G2 gates are pulled to vdd, and ``ready`` and
 ``trim[5:0]`` are held at 0.
 
@@ -187,7 +193,11 @@ Every part of the specification is built. The transistor-level power-up wake
 (``benches/powerup.sp``) stops on 'timestep too small' at the first clock edge after
 ``en_late`` rises, so its forced start is read twice in other ways: as transistors until
 ``en_late`` has risen (``powerup_forced`` and ``powerup_reset``), and through a whole wake at gate
-level in Icarus (``powerup_gates`` and ``powerup_ready_order``, under Calibration logic). The
+level in Icarus (``powerup_gates`` and ``powerup_ready_order``, under Calibration logic). With
+``en`` tied high while the supply ramps over 1 us, the same ten flip-flops are held until
+``vdd_sw`` passes 0.5 V and let go before ``en_late`` rises. At every corner they read 0 as
+``en_late`` rises, ``ready`` stays low and calibration is running 0.6 us after the ramp, where
+that record ends (rows from ``powerup_en_high_forced`` to ``powerup_en_high_cal``). The
 IP's sign-off in that run ended SIGNOFF PASS; ``signoff/pending`` lists only the missed
 stretch goal ``noise_stretch``.
 

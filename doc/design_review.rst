@@ -196,10 +196,12 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
      - Logic that powers up with ``en`` high is never reset, and a step counter that starts
        between 89 and 233 raises ``ready`` with a random trim.
      - high
-     - ``en_late`` rises only once ``vdd_sw`` is within about 5 % of vdd and is the
-       controller's reset.
+     - ``en_late`` rises only once vdd has passed a supply level (about 0.8 V at tt) and
+       ``vdd_sw`` is within about 10 % of vdd, and is the controller's reset.
      - ``powerup_reset`` and ``powerup`` benches (gate-level controller started in harmful
-       states); ``powerup_gates`` (the same forced start in Icarus); ``blk_power_switch``
+       states); ``powerup_gates`` (the same forced start in Icarus); ``powerup_en_high`` (the
+       same forced start with ``en`` tied high); ``blk_power_switch`` and
+       ``blk_power_switch_ramp``
      - Covered. ``powerup_reset`` (tt, extracted core) holds the step
        counter at its ready count (186 since the fourth round) and the synchroniser at 11 until
        24 ns before ``en_late`` rises, and all ten
@@ -216,7 +218,15 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
        12.125 us after calibration in every wake (rows ``powerup_gates`` and
        ``powerup_ready_order``). The transistor-level wake through ``ready`` stays unrun. The
        power-switch bench shows ``en_late`` rising with ``vdd_sw`` at 96 to 99 % of
-       vdd at every corner (``signoff sim``, schematic).
+       vdd at every corner (``signoff sim``, schematic). With ``en`` tied high (R3-9a):
+       RESULT_EN_HIGH
+   * - R3-9a
+     - With ``en`` high through a 1 us supply ramp, ``en_late`` rose at vdd = 0.54 V with
+       ``vdd_sw`` at 5 %, so forced flip-flops raised ``ready`` uncalibrated.
+     - high
+     - A supply level holds the reset.
+     - ``powerup_en_high``
+     - See R3-9.
    * - R3-10
      - A hold that followed ``blank`` through calibration would leave the pins floating until
        about 11.5 us after ``en``, so ``startup_us`` fails.

@@ -501,3 +501,46 @@ With the resized G1 the power-up reset bench stopped on 'timestep too small' 5 n
 ``en_late`` rose, on the reference node, at reltol 1e-3 (sign-off run of the IP, extracted core),
 where it had run through before. At reltol 1e-4 it runs through in 95 s and reads the forced
 states and their reset as before (``signoff sim``, tt).
+
+Power-up with en already high
+-----------------------------
+
+With ``en`` tied high while the supply ramps (vdd, the reference's supply and the supply of the
+clock and ``en`` drivers from 0 to 1.2 V in 1 us), ``en_late`` reached 80 % of vdd at 0.45 us,
+with vdd at 0.54 V and ``vdd_sw`` at 4.8 % of it. The controller's reset therefore rose with its
+own rail, no flip-flop saw it asserted while powered, and a step counter and synchroniser forced
+to 186 and 11 raised ``ready`` with no calibration (``powerup_en_high`` at tt on the old power
+switch, ``signoff sim``, extracted core: ``ready`` high by 1.0 us, where the run stopped on a
+NaN; with the forcing let go at 0.6 us and a 2 us record, ``ready`` rose at 0.63 us).
+
+The cause was the release. ``en_late`` came from a ratiometric comparison of ``vdd_sw`` against
+vdd and a latch, and nothing in it had a defined state below the devices' thresholds. With
+``en`` high the latch's pull-up was enabled, the comparator's reference branch carried almost no
+current, and sense, ``en_late`` and ``en_lateb`` sat mid-rail from about 0.3 V until the latch
+closed near 0.5 V, before the header had lifted ``vdd_sw``. Every bench raised ``en`` after the
+ramp, so the comparator had always worked at full supply.
+
+The power switch now holds sense low while vdd is below a supply level: a PMOS diode and 1 Mohm
+turn an NMOS on once vdd passes about |Vtp| + Vtn, and until then an always-on weak PMOS from vdd
+keeps ``lvl_hold`` high through two inverters. A DC sweep of that branch alone put the level at
+0.57 to 0.95 V over the four corners (0.82 V at tt). Three versions failed on the way:
+
+- The branch switched off by ``en_late``, its pull-up fed through the comparator's enable
+  switches, and NMOS pull-downs on ``en_late`` and ``enb`` to define the node while off: at
+  ff_hot those pull-downs' leakage beat the pull-up below about 0.3 V, and on a 20 us ramp
+  ``en_late`` rose at 0.30 V (power switch alone, scratch deck).
+- The pull-up straight from vdd, but the hold stacked on ``en_lateb`` so that it let go once
+  ``en_late`` was high: at ss_cold ``en_lateb`` sat at 0.1 to 0.15 V while everything was
+  mid-rail, so the hold was off when it was needed and ``en_late`` rose at 0.66 V with ``vdd_sw``
+  at 16 % (whole IP). The hold now acts alone and the branch runs while ``en`` is high, about
+  2.6 uA at tt.
+- The pull-up gated by ``enb`` with a pull-down on ``enb``, to save standby current: at ff_hot on
+  a 20 us ramp ``en_late`` rose at 0.28 V again (whole IP). The pull-up is always on and nothing
+  else pulls that node low; an NMOS on ``en`` under the level's NMOS stacks its leakage while
+  disabled, and standby reads 0.695 uA at ff_hot (0.717 uA without it).
+
+The bench's forcing first opened ideal switches at once as ``vdd_sw`` passed 0.5 V, and the
+ss_cold run stopped on a NaN at that instant (cause under 'Stops on NaN'). The forcing is now a
+resistor whose conductance follows ``force``, which falls over about 10 ns, and the bench steps
+at most 1 ns: with 2 ns the ss_cold and ff_hot runs still stopped on the NaN as the forcing let
+go.

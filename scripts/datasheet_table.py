@@ -20,11 +20,13 @@ MADE_FROM = {
     "powerup_gates": "gates (Icarus) vs RTL",
     "logic_power": "gates (kit cells, no wiring)",
     "powerup_reset": "extracted + schematic, gates",
+    "powerup_en_high": "extracted + schematic, gates",
     "standby": "extracted + schematic, gates",
     "blk_chopper_fb": "extracted",
     "blk_out_hold": "schematic, kit cells",
     "blk_comparator": "schematic, kit cells",
     "blk_power_switch": "schematic, kit cells",
+    "blk_power_switch_ramp": "schematic, kit cells",
 }
 DEFAULT_FROM = "extracted + schematic"
 

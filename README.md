@@ -172,7 +172,7 @@ buffers. On a machine with 2 cores the run would take about three and a half hou
 | outp, outn | out | 20 × (inp − inn) around vdd/2, into 2 pF a side; held for the blank after each chopper edge |
 | iref | in | 5 µA sunk into the IP, off in standby |
 | clk | in | 8 MHz |
-| en | in | asynchronous enable; also switches the logic's supply |
+| en | in | asynchronous enable; also switches the logic's supply; may be high while the supply ramps |
 | ready | out | high once calibrated and settled, 0 while `en` is low |
 | trim0 to trim5 | out | calibrated code, valid while `ready` is high, 0 while disabled |
 
