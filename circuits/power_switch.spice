@@ -79,26 +79,6 @@ xw_nref nref vss cparasitic c=5f
 xw_g g vss cparasitic c=5f
 xw_sense sense vss cparasitic c=5f
 
-* supply level
-* The ratio alone lets sense float up at a few hundred mV of supply when en is already high, so
-* lvl_hold keeps sense low while vdd is below a PMOS diode drop and an NMOS threshold, about
-* 0.8 V at tt and 0.57 to 0.95 V over the corners. The pull-up on lvl_lo is always on and nothing
-* else pulls that node low, so the hold is the default at any supply where a device conducts,
-* and it does not wait for en_lateb, which sits mid-rail below about 0.6 V. The branch runs while
-* en is high, about 2.6 uA at tt, and xlvl_ne stacks the leakage of xlvl_n while disabled.
-xlvl_d lvl_x lvl_x cmp_t vdd sg13_lv_pmos w=0.5u l=4u
-xlvl_r lvl_x vss vss rhigh w=0.5u l=368u
-xlvl_n lvl_lo lvl_x lvl_s vss sg13_lv_nmos w=2u l=4u
-xlvl_ne lvl_s en vss vss sg13_lv_nmos w=1u l=0.13u
-xlvl_p lvl_lo vss vdd vdd sg13_lv_pmos w=0.3u l=5u
-xlvl_ip lvl_ok lvl_lo vdd vdd sg13_lv_pmos w=0.3u l=2u
-xlvl_in lvl_ok lvl_lo vss vss sg13_lv_nmos w=0.3u l=2u
-xlvl_jp lvl_hold lvl_ok vdd vdd sg13_lv_pmos w=0.3u l=2u
-xlvl_jn lvl_hold lvl_ok vss vss sg13_lv_nmos w=0.3u l=2u
-xlvl_k sense lvl_hold vss vss sg13_lv_nmos w=2u l=0.13u
-xw_lvl_x lvl_x vss cparasitic c=2f
-xw_lvl_lo lvl_lo vss cparasitic c=2f
-
 * sense latch and reset
 * Once en_late is high the latch holds sense and the comparator is switched off, so the
 * clock-edge dips on vdd_sw do not reset the controller. en low clears it, and so does lvl_hold
@@ -129,5 +109,25 @@ xiso_trim2 vdd vss en_late t2_sw trim2 power_switch_iso
 xiso_trim3 vdd vss en_late t3_sw trim3 power_switch_iso
 xiso_trim4 vdd vss en_late t4_sw trim4 power_switch_iso
 xiso_trim5 vdd vss en_late t5_sw trim5 power_switch_iso
+
+* supply level
+* The ratio alone lets sense float up at a few hundred mV of supply when en is already high, so
+* lvl_hold keeps sense low while vdd is below a PMOS diode drop and an NMOS threshold, about
+* 0.8 V at tt and 0.57 to 0.95 V over the corners. The pull-up on lvl_lo is always on and nothing
+* else pulls that node low, so the hold is the default at any supply where a device conducts,
+* and it does not wait for en_lateb, which sits mid-rail below about 0.6 V. The branch runs while
+* en is high, about 2.6 uA at tt, and xlvl_ne stacks the leakage of xlvl_n while disabled.
+xlvl_d lvl_x lvl_x cmp_t vdd sg13_lv_pmos w=0.5u l=4u
+xlvl_r lvl_x vss vss rhigh w=0.5u l=368u
+xlvl_n lvl_lo lvl_x lvl_s vss sg13_lv_nmos w=2u l=4u
+xlvl_ne lvl_s en vss vss sg13_lv_nmos w=1u l=0.13u
+xlvl_p lvl_lo vss vdd vdd sg13_lv_pmos w=0.3u l=5u
+xlvl_ip lvl_ok lvl_lo vdd vdd sg13_lv_pmos w=0.3u l=2u
+xlvl_in lvl_ok lvl_lo vss vss sg13_lv_nmos w=0.3u l=2u
+xlvl_jp lvl_hold lvl_ok vdd vdd sg13_lv_pmos w=0.3u l=2u
+xlvl_jn lvl_hold lvl_ok vss vss sg13_lv_nmos w=0.3u l=2u
+xlvl_k sense lvl_hold vss vss sg13_lv_nmos w=2u l=0.13u
+xw_lvl_x lvl_x vss cparasitic c=2f
+xw_lvl_lo lvl_lo vss cparasitic c=2f
 
 .ends power_switch

@@ -544,3 +544,15 @@ ss_cold run stopped on a NaN at that instant (cause under 'Stops on NaN'). The f
 resistor whose conductance follows ``force``, which falls over about 10 ns, and the bench steps
 at most 1 ns: with 2 ns the ss_cold and ff_hot runs still stopped on the NaN as the forcing let
 go.
+
+The bench's record ends 0.6 us after the ramp, because the gate-level controller as transistors
+costs about 155 s of CPU a simulated us. A manual run of the same deck to 13 us at tt, meant to
+reach the end of calibration, stopped on the NaN at 6.88 us during the SAR (cause under 'Stops
+on NaN'), with ``cal`` high from 1.0 us and ``ready`` low throughout.
+
+The first clean-clone CI run of the repaired power switch stopped one of its 32 wake runs (ff_hot,
+vcm 0.3 V, mismatch sample 2) on the NaN at 13.03 us, at the comparator's clock edge for the
+SAR's last bit, where the same deck with the old power switch runs through. The same deck also
+ran through with the level's wire capacitors at 1 fF, with xlvl_ne twice as wide, or with the
+level's devices last in the subcircuit, so the stop follows the rounding of the solution and not
+the circuit. The level's devices now stand last in the subcircuit, which changes no device.
