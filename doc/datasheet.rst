@@ -172,7 +172,7 @@ same phase margin; a 4 times faster virtual-ground bias was tried and did not sh
 Characteristics
 ---------------
 
-Every figure in this table is from one clean-clone CI run (``bash .ci/run``, commit 8d524b5):
+Every figure in this table is from one clean-clone CI run (``bash .ci/run``, commit 4c70bd5):
 the IP's sign-off, ``signoff run signoff/cupchop.toml``, with the five drawn blocks simulated
 from their extraction (``cap_array``, and ``chopper_in``, ``chopper_fb``, ``ota`` and ``cmfb``
 with their fingers merged) and the other blocks as schematics. Rows with mismatch use 4
@@ -204,14 +204,16 @@ stretch goal ``noise_stretch``.
 Power and standby
 -----------------
 
-The IP draws 130.4 uW at tt: 121.9 uW in the analog part and 8.5 uW in the controller (both
-rows from the CI run of the Characteristics table, commit 8d524b5).
+The IP draws 133.6 uW at tt: 125.1 uW in the analog part and 8.5 uW in the controller (both
+rows from the CI run of the Characteristics table, commit 4c70bd5).
 
-* The ``power`` row, 121.9 uW (gain bench, vcm 0.3, 0.6 and 0.9 V), is the mean current from
+* The ``power`` row, 125.1 uW (gain bench, vcm 0.3, 0.6 and 0.9 V), is the mean current from
   ``vdd`` times vdd over the whole chopper periods after ``ready``, with the bench's reference
   current on its own supply. It counts the analog blocks, the switch drivers, the comparator,
   the power switch and the controller's pin buffers as transistors, but not the controller,
-  which runs in d_cosim and draws nothing there.
+  which runs in d_cosim and draws nothing there. The power switch's supply-level branch draws
+  about 2.6 uA of it; in the clean-clone CI run of commit 8d524b5, before that branch, the row
+  read 121.9 uW.
 * The ``logic_power`` row, 8.5 uW, is the controller's own supply current at tt: its gate-level
   netlist on the kit's cells, clocked at 8 MHz and averaged over two chopper periods after
   ``ready``. The bench starts it from the register state that the wake reaches ten cycles
@@ -219,7 +221,7 @@ rows from the CI run of the Characteristics table, commit 8d524b5).
   in an earlier whole-wake run of the same netlist). The netlist has no clock tree and no
   wiring, which the routed block adds.
 
-With ``en`` low the IP draws 0.68 uA from ``vdd`` at ff_hot (``standby`` row, 1.32 V, 110 C),
+With ``en`` low the IP draws 0.695 uA from ``vdd`` at ff_hot (``standby`` row, 1.32 V, 110 C),
 with the reference off, the clock running, and the controller as its gate-level netlist on the
 kit's cells behind the power switch.
 
@@ -230,7 +232,7 @@ The ``ota_offset`` bench holds G1 (the drawn ``ota`` and ``cmfb``, extracted) wi
 in DC feedback, with its bias and ``vsg_ref`` from the bias block, and sweeps the trim code. It
 then runs the SAR as the controller does, with the comparator and the open output chopper on
 o1, on the same mismatch samples. The figures are from its runs in the CI run of the
-Characteristics table (commit 8d524b5).
+Characteristics table (commit 4c70bd5), and read as in that of commit 8d524b5.
 
 ==========================================  ======================  =========================
 Figure (G1 input offset)                    tt, 8 samples           four corners, 32 samples
@@ -270,10 +272,14 @@ for a 3-sigma sample at tt:
   cancellation and 10 % mismatch gives 16 aC an edge, or 16 pA at 1 MHz, which G1 cancels with
   16 pA / 320 uS = 0.05 uV.
 
-The sum is about 1 uV at 3 sigma. The mismatch runs of the offset row read -2.48 to 2.83 uV in
+The sum is about 1 uV at 3 sigma. The mismatch runs of the offset row read -2.82 to 5.72 uV in
 the CI run of the Characteristics table, and each sample reads the same at vcm 0.3 and 0.9 V
-within 0.087 uV, so the figure no longer changes from run to run. The worst samples, at
-ff_hot, read up to 2.8 times the estimate, so a term of that size is missing from it. The
+within 0.15 uV. The worst samples, at ff_hot, read up to 2.8 times the estimate, and one of them
+(sample 2) 5.7 uV, so a term of that size is missing from the estimate. In that sample the SAR's
+last decision is taken near zero comparator input and lands on code 32, where the same deck at
+vcm 0.3 V with the earlier power switch lands on 34 and reads 2.76 uV (a manual ngspice run of
+the deck that CI wrote; -2.48 to 2.83 uV over all samples in the clean-clone CI run of commit
+8d524b5), so the residual offset there depends on the code by about 3 uV. The
 model's hand terms give at most 0.49 uV over its 1000 wakes (G2 term and injection,
 ``make model-records``). Before the benches had exact clock edges (R4-1 of the fourth design
 review), the controller's bridge read a sine clock only at accepted time points, the chopper
@@ -288,7 +294,7 @@ Model
 ``model/cupchop_model.py`` is a behavioural model of the IP, written as its equations. Its
 parameters come from block simulations that the model bench (``model/model_bench.py``) runs at
 each corner on the same netlists as the whole-IP benches, the drawn blocks extracted. The
-figures below are from the model bench in the CI run of the Characteristics table (commit 8d524b5).
+figures below are from the model bench in the clean-clone CI run of commit 8d524b5.
 
 ================  ========================================  ============  ============  ============  ============
 Figure            Source                                    tt            ss_hot        ss_cold       ff_hot
@@ -505,7 +511,7 @@ Plots
 -----
 
 Unless a caption says otherwise, each plot is drawn from the records and ``spec/values.csv`` of
-the CI run of the Characteristics table (commit 8d524b5, extracted core), by
+the clean-clone CI run of commit 8d524b5 (extracted core), by
 ``scripts/plot_benches.py`` (wake and gain) or ``scripts/plot_results.py`` (the others).
 
 .. image:: plots/wake.png

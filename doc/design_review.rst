@@ -9,6 +9,13 @@ severity, the fix taken, and the bench or run that covers it. The first table's 
 gives what its run gave in the first landing (schematic, typical corner unless stated); the
 second table's gives the runs of this revision.
 
+The rows name the runs their results come from. In the clean-clone CI run of commit 4c70bd5,
+after the power-up repair of R3-9a, the sign-off rows that these results quote read as in the
+run of commit 8d524b5, except these: residual offset -2.82 to 5.72 uV, ripple 6.9 to
+14.9 mV pp, power 125.1 uW, standby 0.695 uA and start-up 1.44 to 3.71 us. Figures that no
+sign-off row reads were not compared. It took 5965 s on 8 cores of a slower machine, with
+about 41 000 s of runs, so R3-6 and the run time stay outside the aim.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 7 25 14 18
@@ -27,7 +34,7 @@ second table's gives the runs of this revision.
      - The output chopper is open and o1 is reset for 250 ns after every chopper edge, so
        the switching transients never reach the integrator. Each τ stays at or below 40 ns.
      - ``gain`` bench, ±25 mV and ±2.5 mV at vcm 0.3, 0.6 and 0.9 V; gain rows at all corners
-     - Run in signoff run at all corners. Full-scale gain 19.80 to 19.86 V/V wherever the operating point converged; small-signal gain 20.96 V/V at ss_cold, vcm 0.9 V, which fails the gain row (pending, see ``doc/failures.rst``). In the latest run (clean-clone CI of 8d524b5): closed; gain 19.945 to 20.015 V/V at every corner and common mode, the worse of full scale and 2.5 mV.
+     - Run in signoff run at all corners. Full-scale gain 19.80 to 19.86 V/V wherever the operating point converged; small-signal gain 20.96 V/V at ss_cold, vcm 0.9 V, which fails the gain row (pending, see ``doc/failures.rst``). In the clean-clone CI run of 8d524b5: closed; gain 19.945 to 20.015 V/V at every corner and common mode, the worse of full scale and 2.5 mV.
    * - DR-2
      - With the output chopper open through calibration the G2 gates float and Cc keeps the
        previous reading. After a +25 mV reading about 22 mV stays on the virtual grounds at
@@ -37,7 +44,7 @@ second table's gives the runs of this revision.
        release; ``vg_rst`` opens one cycle before the choppers start.
      - ``wake`` bench: full-scale wake, sleep, zero-input wake; ``ripple_mvpp`` is the worse
        of both; ``startup_us``
-     - Run. The zero-input wake after a full-scale wake calibrates to the same code as the first and reads offsets under 1 µV at tt; ``startup_us`` 3.8 µs at tt, 9.3 µs at ss_hot. In the latest run (clean-clone CI of 8d524b5): closed; the zero-input wake after a full-scale wake reads 0.006 uV and 1.62 mV pp (``rewake``), and ``startup_us`` is 1.44 to 3.69 us.
+     - Run. The zero-input wake after a full-scale wake calibrates to the same code as the first and reads offsets under 1 µV at tt; ``startup_us`` 3.8 µs at tt, 9.3 µs at ss_hot. In the clean-clone CI run of 8d524b5: closed; the zero-input wake after a full-scale wake reads 0.006 uV and 1.62 mV pp (``rewake``), and ``startup_us`` is 1.44 to 3.69 us.
    * - DR-3
      - A shorting gate across inp and inn cannot short two 50 Ω sources: at ss_cold, vcm 0.9 V
        and +25 mV, 7 to 20 mV stays on the Cin plates and becomes 24 to 68 mV of ripple.
@@ -45,7 +52,7 @@ second table's gives the runs of this revision.
      - In calibration both Cin plates are tied to inn through the chopper's inn-side gates,
        with the inp-side gates open, so no current flows.
      - ``wake`` bench first wake at +25 mV, vcm 0.3 and 0.9 V
-     - Run at vcm 0.3 and 0.9 V. The ripple row fails for another cause (R2-1); the residual between spikes is about 2.5 mV pp at tt. In the latest run (clean-clone CI of 8d524b5): closed; ripple 7.6 to 14.3 mV pp at every corner and sample, calibrated under +25 mV.
+     - Run at vcm 0.3 and 0.9 V. The ripple row fails for another cause (R2-1); the residual between spikes is about 2.5 mV pp at tt. In the clean-clone CI run of 8d524b5: closed; ripple 7.6 to 14.3 mV pp at every corner and sample, calibrated under +25 mV.
    * - DR-4
      - In standby the controller's flip-flops clocked at 8 MHz draw 1.7 to 2.1 µA of clock
        current and leak 0.3 to 2 µA, none of which a co-simulated model draws.
@@ -53,7 +60,7 @@ second table's gives the runs of this revision.
      - The clock is gated by ``en`` at the pin and the logic is held in reset while disabled.
        The standby bench simulates the controller as kit standard cells.
      - ``standby`` bench with the logic as transistors
-     - Run at ff_hot: 5.39 µA against 1 µA. Gating and reset are in place, but cell leakage alone exceeds the limit; the row is pending. In the latest run (clean-clone CI of 8d524b5): closed by the power switch (R3-4); 0.68 uA at ff_hot.
+     - Run at ff_hot: 5.39 µA against 1 µA. Gating and reset are in place, but cell leakage alone exceeds the limit; the row is pending. In the clean-clone CI run of 8d524b5: closed by the power switch (R3-4); 0.68 uA at ff_hot.
    * - DR-5
      - With the choppers held there is no DC path around G1, so a 1 TΩ bench path lets a
        0.13 mV offset drive the outputs to the rails, and margins and noise are taken at a
@@ -62,7 +69,7 @@ second table's gives the runs of this revision.
      - A noiseless 20 MΩ with 100 MH from each output to its virtual ground closes a bench DC
        path; the bench fails when its operating point leaves more than 10 mV across the outputs.
      - ``loop`` and ``noise`` benches
-     - Run at every corner for ``loop`` and at ss_hot for ``noise``; the operating points leave 1.4 to 3.4 mV across the outputs. In the latest run (clean-clone CI of 8d524b5): the operating points leave 0.8 to 3.3 mV across the outputs.
+     - Run at every corner for ``loop`` and at ss_hot for ``noise``; the operating points leave 1.4 to 3.4 mV across the outputs. In the clean-clone CI run of 8d524b5: the operating points leave 0.8 to 3.3 mV across the outputs.
    * - DR-6
      - The output chopper swaps the o1 capacitance at every edge. A 2 mV G2 offset then draws
        a DC current that G1 cancels with about 10 µV of input error through 150 fF, and the
@@ -71,7 +78,7 @@ second table's gives the runs of this revision.
      - C on o1 at most 100 fF and a 3σ G2 offset of at most 2 mV; both terms are in the
        offset and gain budgets.
      - ``wake`` bench mismatch samples; G2 offset from the ``blk_stage2`` bench with mismatch
-     - Run: wake mismatch samples read at most 1 µV of offset where the operating point converged. G2 offset from ``blk_stage2`` with 4 samples at tt: −0.25 to 1.55 mV. In the latest run (clean-clone CI of 8d524b5): offset -2.48 to 2.83 uV over four corners and 4 samples at vcm 0.3 and 0.9 V.
+     - Run: wake mismatch samples read at most 1 µV of offset where the operating point converged. G2 offset from ``blk_stage2`` with 4 samples at tt: −0.25 to 1.55 mV. In the clean-clone CI run of 8d524b5: offset -2.48 to 2.83 uV over four corners and 4 samples at vcm 0.3 and 0.9 V.
    * - DR-7
      - ``settle_us`` taken against the final value of the whole run (the −25 mV segment) would
        read about 66 µs on every run.
@@ -79,14 +86,14 @@ second table's gives the runs of this revision.
      - ``settle_us`` is taken on the first segment alone, against the mean of its last four
        whole periods.
      - The settling measurement's own tests with a known step (``tests/test_measure.py``)
-     - Run: ``tests/test_measure.py`` passes; ``settle_us`` 16.4 µs at tt. In the latest run (clean-clone CI of 8d524b5): ``settle_us`` 16.4 to 18.5 us.
+     - Run: ``tests/test_measure.py`` passes; ``settle_us`` 16.4 µs at tt. In the clean-clone CI run of 8d524b5: ``settle_us`` 16.4 to 18.5 us.
    * - DR-8
      - In calibration the output chopper is open and o1 carries about 150 fF instead of Cc, so
        CMFB1's crossover rises about 47 times and its phase margin falls near 2°.
      - medium
      - CMFB1 has its own dominant pole, sized for both loads.
      - ``loop`` bench: ``pm_cm_deg`` includes the calibration state
-     - Run: ``pm_cm1_cal_deg`` 89.9 to 139.6° over the corners. In the latest run (clean-clone CI of 8d524b5): common-mode margins 90.7 to 133.1 deg, calibration state included.
+     - Run: ``pm_cm1_cal_deg`` 89.9 to 139.6° over the corners. In the clean-clone CI run of 8d524b5: common-mode margins 90.7 to 133.1 deg, calibration state included.
    * - DR-9
      - An NMOS G2 would put the o1 common mode at about 0.35 V at ff_hot, which pushes G1's
        sinks and cascodes into triode; sizing around it costs noise (41 nV/√Hz).
@@ -94,7 +101,7 @@ second table's gives the runs of this revision.
      - G2 is a PMOS common-source stage, so o1 sits at VDD − Vsg (0.53 to 0.97 V); G1's pair
        runs in weak inversion at 24 µA with 3 µA cascode branches.
      - ``noise`` bench at ss_hot; gain rows at ff_hot; o1 headroom from ``ota_offset``
-     - Run: 24.5 nV/√Hz at ss_hot. ``ota_offset`` prints the o1 headroom; one ss_hot mismatch sample of the G1 block bench read −14 mV. In the latest run (clean-clone CI of 8d524b5): noise 24.3 nV/rtHz at ss_hot; G1's output stacks keep 62.2 to 78.8 mV above Vdsat (``g1_headroom``, R4-2).
+     - Run: 24.5 nV/√Hz at ss_hot. ``ota_offset`` prints the o1 headroom; one ss_hot mismatch sample of the G1 block bench read −14 mV. In the clean-clone CI run of 8d524b5: noise 24.3 nV/rtHz at ss_hot; G1's output stacks keep 62.2 to 78.8 mV above Vdsat (``g1_headroom``, R4-2).
    * - R2-1
      - Recharging Cfb at each chopper edge: each output supplies 0.5 pF × 0.5 V at full scale
        through about 1/gm2 of G2, which could give 36 mV of differential spike against the
@@ -102,7 +109,7 @@ second table's gives the runs of this revision.
      - high
      - Still open. The first whole-IP run showed the case holds: about 125 mV differential spikes for about 50 ns after each edge at full scale. The ripple row stays pending until the feedback path is changed and reviewed.
      - ``wake`` bench ``ripple_mvpp`` (spikes included), first wake at +25 mV
-     - Run: 104 to 129 mV pp over the corners, pending. In the latest run (clean-clone CI of 8d524b5): closed by the output hold (R3-1); ripple 7.6 to 14.3 mV pp.
+     - Run: 104 to 129 mV pp over the corners, pending. In the clean-clone CI run of 8d524b5: closed by the output hold (R3-1); ripple 7.6 to 14.3 mV pp.
    * - R2-2
      - ``ready`` rises on a fixed count, so at a corner with 60 kHz of closed-loop bandwidth
        it could rise at 0.2 % error while every row passes.
@@ -110,7 +117,7 @@ second table's gives the runs of this revision.
      - The ``gain`` bench prints ``ready_margin_us``, ready time less settling time, and the
        project's own row ``ready_settled`` fails it below zero at every corner.
      - ``gain`` bench, row ``ready_settled``
-     - Run: margin 9.1 µs (ss_hot) to 13.1 µs (tt); no value at ss_cold, vcm 0.3 and 0.6, where the operating point fails (pending). In the latest run (clean-clone CI of 8d524b5): closed; ``ready_settled`` 5.12 to 7.13 us at every corner and common mode.
+     - Run: margin 9.1 µs (ss_hot) to 13.1 µs (tt); no value at ss_cold, vcm 0.3 and 0.6, where the operating point fails (pending). In the clean-clone CI run of 8d524b5: closed; ``ready_settled`` 5.12 to 7.13 us at every corner and common mode.
 
 Third round
 -----------
@@ -137,20 +144,20 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
      - ``out_hold`` between G2's internal outputs and the pins, open over the edge blanks only;
        the feedback chopper and CMFB2 moved to ``o2``.
      - ``wake`` ripple at every corner and sample; ``gain`` full-scale error; ``doc/plots/edge.png``
-     - Run. Ripple 5.0 to 13.7 mV pp in all 32 wake runs, against 76 to 141 mV before; full-scale error 0.032 to 0.163 %, against 0.68 to 1.11 %. What is left is mostly glitches under 1 ns at the hold's edges (``doc/failures.rst``), above the 7 mV budget. In the latest run (clean-clone CI of 8d524b5): ripple 7.6 to 14.3 mV pp, full-scale error 0.050 to 0.146 %.
+     - Run. Ripple 5.0 to 13.7 mV pp in all 32 wake runs, against 76 to 141 mV before; full-scale error 0.032 to 0.163 %, against 0.68 to 1.11 %. What is left is mostly glitches under 1 ns at the hold's edges (``doc/failures.rst``), above the 7 mV budget. In the clean-clone CI run of 8d524b5: ripple 7.6 to 14.3 mV pp, full-scale error 0.050 to 0.146 %.
    * - R3-2
      - Small-signal gain 20.96 V/V at ss_cold, vcm 0.9 V: the 0.5 um feedback-chopper devices
        are barely on near VDD/2 at 1.08 V and -20 C.
      - high
      - Feedback-chopper devices of 4 um in two fingers.
      - ``blk_chopper_fb`` (own row ``feedback_chopper_tau``), ``chopper_fb`` configuration, ``gain``
-     - Run. Ron x Cfb 0.35 to 11.9 ns (11.9 ns at ss_cold) in ``blk_chopper_fb`` and 11.9 ns on the extracted ``chopper_fb``; gain 19.945 to 20.017 V/V at every corner and common mode. In the latest run (clean-clone CI of 8d524b5): Ron x Cfb 0.35 to 11.9 ns, gain 19.945 to 20.015 V/V.
+     - Run. Ron x Cfb 0.35 to 11.9 ns (11.9 ns at ss_cold) in ``blk_chopper_fb`` and 11.9 ns on the extracted ``chopper_fb``; gain 19.945 to 20.017 V/V at every corner and common mode. In the clean-clone CI run of 8d524b5: Ron x Cfb 0.35 to 11.9 ns, gain 19.945 to 20.015 V/V.
    * - R3-3
      - The whole-IP operating point fails at ss_cold, so a corner gives no figure.
      - high
      - Whole-IP benches ramp the supply from 0 V over 1 us with no operating point (``uic``).
      - every row at every corner
-     - Run. The operating point is gone, and every run of every row gives a value. Two ss_cold wake runs of the first such CI run stopped on 'timestep too small' while ``vdd_sw`` ramped (a NaN, whose cause is under 'Stops on NaN' in ``doc/failures.rst``); the whole-IP benches now keep ngspice's steps under 4 ns for 0.8 us after ``en`` rises (``doc/failures.rst``, 'Switched-rail ramp'). In the latest run (clean-clone CI of 8d524b5): every run of every row gives a value.
+     - Run. The operating point is gone, and every run of every row gives a value. Two ss_cold wake runs of the first such CI run stopped on 'timestep too small' while ``vdd_sw`` ramped (a NaN, whose cause is under 'Stops on NaN' in ``doc/failures.rst``); the whole-IP benches now keep ngspice's steps under 4 ns for 0.8 us after ``en`` rises (``doc/failures.rst``, 'Switched-rail ramp'). In the clean-clone CI run of 8d524b5: every run of every row gives a value.
    * - R3-4
      - Standby 5.39 uA at ff, 1.32 V, 110 C: about 200 kit cells leak 4.3 uA in reset, G2
        0.85 uA.
@@ -159,7 +166,7 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
        comparator; G2 gates pulled to vdd; ``ready`` and ``trim`` isolated to 0.
      - ``standby`` bench with the gate-level controller; ``blk_power_switch`` (own row
        ``switched_rail_drop``)
-     - Run. Standby 0.54 uA at ff_hot with the gate-level controller and the clock running; ``vdd_sw`` drop 15.5 to 25.0 mV. In the latest run (clean-clone CI of 8d524b5): 0.68 uA at ff_hot; ``vdd_sw`` drop 15.5 to 25.0 mV.
+     - Run. Standby 0.54 uA at ff_hot with the gate-level controller and the clock running; ``vdd_sw`` drop 15.5 to 25.0 mV. In the clean-clone CI run of 8d524b5: 0.68 uA at ff_hot; ``vdd_sw`` drop 15.5 to 25.0 mV.
    * - R3-5
      - Gain change over the trim codes 0.142 % (ss_hot) and 0.128 % (ss_cold) against 0.1 %.
      - medium
@@ -167,7 +174,7 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
        decays through rhigh (about 11 us), and the first level was read 4 to 12 us after
        release. Each level is now held 24 us.
      - ``trim`` bench
-     - Run. 0.002 to 0.010 % over the corners. In the latest run (clean-clone CI of 8d524b5): 0.002 to 0.010 %.
+     - Run. 0.002 to 0.010 % over the corners. In the clean-clone CI run of 8d524b5: 0.002 to 0.010 %.
    * - R3-6
      - A wake took 15 CPU minutes at tt and CI 79 minutes on 8 cores against a 30-minute aim.
      - medium
@@ -178,20 +185,20 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
        runs on the 8 cores, 5.1 to 6.7 s a simulated us, against about 10 before; CI took 3122 s on
        8 cores (commit 41b2ed2), over the 30-minute aim. Looser time-step control would cut a
        fifth to a half of that but makes runs stop on NaN (``doc/failures.rst``, 'Stops on
-       NaN'). The cause is in the README. Not within the aim. In the latest run (clean-clone CI of 8d524b5): CI takes 3637 s on 8 cores; the locked rows' 44 whole-IP runs alone fill the cores for 36 minutes. Not within the aim (README, Run time).
+       NaN'). The cause is in the README. Not within the aim. In the clean-clone CI run of 8d524b5: CI takes 3637 s on 8 cores; the locked rows' 44 whole-IP runs alone fill the cores for 36 minutes. Not within the aim (README, Run time).
    * - R3-7
      - The residual offset has never been set against a hand estimate.
      - medium
      - Hand estimate of the G2 term through C_o1 and of the switches' charge injection.
      - datasheet, "Residual offset against a hand estimate"
-     - Estimate about 1 uV at 3 sigma, dominated by the G2 term; the offset row reads -3.8 to 2.9 uV, and the ff_hot samples above the estimate are not explained yet. In the latest run (clean-clone CI of 8d524b5): the offset row reads -2.48 to 2.83 uV; the ff_hot samples still read up to 2.8 times the estimate (datasheet).
+     - Estimate about 1 uV at 3 sigma, dominated by the G2 term; the offset row reads -3.8 to 2.9 uV, and the ff_hot samples above the estimate are not explained yet. In the clean-clone CI run of 8d524b5: the offset row reads -2.48 to 2.83 uV; the ff_hot samples still read up to 2.8 times the estimate (datasheet).
    * - R3-8
      - Clamps on the PMOS gate lines would back-power ``vdd_sw`` through the drivers' PMOS.
      - high
      - No node driven from ``vdd_sw`` is clamped: each line that sits high while disabled ends
        in an always-on NAND of ``en_late``; NMOS lines have weak pull-downs on ``en_lateb``.
      - ``standby`` bench
-     - Run. 0.54 uA at ff_hot (``standby``); no node driven from ``vdd_sw`` is clamped. In the latest run (clean-clone CI of 8d524b5): 0.68 uA at ff_hot.
+     - Run. 0.54 uA at ff_hot (``standby``); no node driven from ``vdd_sw`` is clamped. In the clean-clone CI run of 8d524b5: 0.68 uA at ff_hot.
    * - R3-9
      - Logic that powers up with ``en`` high is never reset, and a step counter that starts
        between 89 and 233 raises ``ready`` with a random trim.
@@ -218,8 +225,15 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
        12.125 us after calibration in every wake (rows ``powerup_gates`` and
        ``powerup_ready_order``). The transistor-level wake through ``ready`` stays unrun. The
        power-switch bench shows ``en_late`` rising with ``vdd_sw`` at 96 to 99 % of
-       vdd at every corner (``signoff sim``, schematic). With ``en`` tied high (R3-9a):
-       RESULT_EN_HIGH
+       vdd at every corner (``signoff sim``, schematic). With ``en`` tied high (R3-9a), in the
+       clean-clone CI run of commit 4c70bd5: the ten flip-flops held until ``vdd_sw`` passes
+       0.5 V are let go before ``en_late`` rises and read 0 as it rises, ``ready`` stays low and
+       calibration is running 0.6 us after a 1 us ramp at every corner; ``en_late`` rises at
+       vdd = 0.73 to 1.06 V with ``vdd_sw`` at 91 to 96 % of vdd (1 us ramp, whole IP) and at
+       0.62 to 0.97 V with 99 % (20 us ramp, power switch alone). That record ends before the
+       end of calibration: the gate-level controller as transistors costs about 150 s a
+       simulated us, and a manual run to 13 us stopped on the NaN at 6.88 us, during the SAR,
+       with ``ready`` low.
    * - R3-9a
      - With ``en`` high through a 1 us supply ramp, ``en_late`` rose at vdd = 0.54 V with
        ``vdd_sw`` at 5 %, so forced flip-flops raised ``ready`` uncalibrated.
@@ -234,20 +248,20 @@ the clean-clone CI run of commit 41b2ed2 (schematic with all five drawn blocks e
      - The hold opens only when ``blank`` is high and ``cal`` low; through calibration the pins
        follow ``o2``, shorted at ``vocm``.
      - ``gain`` ``startup_us``; ``rewake``
-     - Run. ``startup_us`` 1.09 to 2.36 us; the zero-input wake after a full-scale wake reads -0.01 uV and 1.67 mV pp (``rewake``, tt). In the latest run (clean-clone CI of 8d524b5): ``startup_us`` 1.44 to 3.69 us; ``rewake`` 0.006 uV and 1.62 mV pp.
+     - Run. ``startup_us`` 1.09 to 2.36 us; the zero-input wake after a full-scale wake reads -0.01 uV and 1.67 mV pp (``rewake``, tt). In the clean-clone CI run of 8d524b5: ``startup_us`` 1.44 to 3.69 us; ``rewake`` 0.006 uV and 1.62 mV pp.
    * - R3-11
      - Ripple over every period after ready includes the +25 to 0 mV step, about 465 mV pp.
      - medium
      - Ripple over the +25 mV periods after ready and the 8 settled offset periods.
      - ``tests/test_measure.py`` known-step test (``test_wake_ripple_leaves_out_the_step``)
-     - Passes: the step's periods read over 250 mV pp, the figure the planted ripple. In the latest run (clean-clone CI of 8d524b5): passes, with the full-scale periods after ``ready`` and the 8 settled offset periods.
+     - Passes: the step's periods read over 250 mV pp, the figure the planted ripple. In the clean-clone CI run of 8d524b5: passes, with the full-scale periods after ``ready`` and the 8 settled offset periods.
    * - R3-12
      - Removing the driver cells alone caps the speed-up near 2.5 times.
      - medium
      - Run time budgeted in CPU seconds a simulated us, gain levels of 16 us aligned to the
        chopper, the choppers' extraction with merged fingers, CI time recorded.
      - README run-time table; CI time
-     - Run. Wake 5.1 to 6.3 and gain 5.3 to 6.7 s a simulated us with eight runs on the 8 cores; the runs of one CI add up to about 22 000 s, so CI takes 52 minutes on 8 cores (commit 41b2ed2) and would take about three hours on 2. Not within the aim. In the latest run (clean-clone CI of 8d524b5): 3637 s on 8 cores, about 25 100 s of runs. Not within the aim (README, Run time).
+     - Run. Wake 5.1 to 6.3 and gain 5.3 to 6.7 s a simulated us with eight runs on the 8 cores; the runs of one CI add up to about 22 000 s, so CI takes 52 minutes on 8 cores (commit 41b2ed2) and would take about three hours on 2. Not within the aim. In the clean-clone CI run of 8d524b5: 3637 s on 8 cores, about 25 100 s of runs. Not within the aim (README, Run time).
 
 Fourth round
 ------------

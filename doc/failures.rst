@@ -553,6 +553,6 @@ on NaN'), with ``cal`` high from 1.0 us and ``ready`` low throughout.
 The first clean-clone CI run of the repaired power switch stopped one of its 32 wake runs (ff_hot,
 vcm 0.3 V, mismatch sample 2) on the NaN at 13.03 us, at the comparator's clock edge for the
 SAR's last bit, where the same deck with the old power switch runs through. The same deck also
-ran through with the level's wire capacitors at 1 fF, with xlvl_ne twice as wide, or with the
-level's devices last in the subcircuit, so the stop follows the rounding of the solution and not
-the circuit. The level's devices now stand last in the subcircuit, which changes no device.
+ran past that edge (to 16 us) with the level's wire capacitors at 1 fF, with xlvl_ne twice as
+wide, or with the level's devices last in the subcircuit, so the stop follows the rounding of
+the solution and not the circuit. The level's devices now stand last in the subcircuit, which changes no device.
