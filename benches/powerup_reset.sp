@@ -10,21 +10,8 @@ cupchop powerup_reset bench: the controller's flip-flops forced into harmful sta
 .csparam half={vdd/2}
 * power switch, controller, core and forcing resistors
 .include benches/powerup_circuit.spice
-* no step over 4 ns while vdd_sw ramps (benches/gen_rail_steps.py)
-.include benches/rail_steps_wake.spice
-
-* supplies, ramped with en low
-vdd vdd 0 pwl(0 0 1u {vdd})
-vrefsup refsup 0 pwl(0 0 1u {vdd})
-
-* 8 MHz clock as a sine through 50 ohm; the controller's own clock gate squares it
-vclk clksrc 0 sin({vdd/2} {vdd/2} 8meg 0 0 -90)
-rclk clksrc clk 50
-ven ensrc 0 pwl(0 0 2u 0 2.001u {vdd})
-ren ensrc en 50
-
-* forced states, let go at 2.065 us, about 24 ns before en_late rises at tt
-vforce force 0 pwl(0 0 2u 0 2.001u 1 2.065u 1 2.066u 0)
+* supplies, clock, en and force, with en raised after the ramp
+.include benches/powerup_late_en.spice
 * At reltol 1e-3 the run with the resized G1 stopped on 'timestep too small' 5 ns after en_late
 * rose, on the reference node (doc/failures.rst, 'Stops on NaN'); at 1e-4 it runs through.
 .option reltol=1e-4
