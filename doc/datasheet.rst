@@ -88,13 +88,15 @@ again 7 to 11 ns after the output chopper has closed. Each feedback capacitor re
 
 The controller, its buffers, the switch drivers and the comparator run from ``vdd_sw``, which a
 PMOS header switches on with ``en``. ``en_late`` rises once vdd has passed a supply level of
-about 0.8 V (0.57 to 0.95 V over the corners) and ``vdd_sw`` is within about 10 % of vdd, and
-releases the controller's reset. Below that level the reset is held whatever ``en`` does, so
-``en`` may be tied high or be high while the supply comes up. With ``en`` tied high, ``en_late``
-rises at vdd = 0.73 to 1.06 V on a 1 us ramp and 0.62 to 0.97 V on a 20 us ramp (rows
-``powerup_en_high_vdd`` and ``powerup_slow_ramp_vdd``, every corner). The level's branch draws
-about 2.6 uA while enabled. Every switch gate that must sit high while disabled is
-driven by an always-on NAND of ``en_late``, the G2 gates are pulled to vdd, and ``ready`` and
+about 0.8 V (0.57 to 0.95 V over the corners, a DC sweep of the level's branch alone,
+schematic) and ``vdd_sw`` is within about 10 % of vdd, and releases the controller's reset.
+Below that level the reset is held whatever ``en`` does, so ``en`` may be tied high or be high
+while the supply comes up. With ``en`` tied high, ``en_late`` rises at vdd = 0.73 to 1.06 V on a
+1 us ramp and 0.62 to 0.97 V on a 20 us ramp (rows ``powerup_en_high_vdd`` and
+``powerup_slow_ramp_vdd``, every corner, in the clean-clone CI run of commit 4c70bd5: the whole
+IP with the drawn blocks extracted, and the power switch's schematic alone). The level's branch
+draws about 2.6 uA while enabled. Every switch gate that must sit high while disabled is driven
+by an always-on NAND of ``en_late``, the G2 gates are pulled to vdd, and ``ready`` and
 ``trim[5:0]`` are held at 0.
 
 Calibration

@@ -522,22 +522,23 @@ ramp, so the comparator had always worked at full supply.
 
 The power switch now holds sense low while vdd is below a supply level: a PMOS diode and 1 Mohm
 turn an NMOS on once vdd passes about |Vtp| + Vtn, and until then an always-on weak PMOS from vdd
-keeps ``lvl_hold`` high through two inverters. A DC sweep of that branch alone put the level at
-0.57 to 0.95 V over the four corners (0.82 V at tt). Three versions failed on the way:
+keeps ``lvl_hold`` high through two inverters. A DC sweep of that branch alone (schematic,
+scratch ngspice deck) put the level at 0.57 to 0.95 V over the four corners (0.82 V at tt). Three versions failed on the way:
 
 - The branch switched off by ``en_late``, its pull-up fed through the comparator's enable
   switches, and NMOS pull-downs on ``en_late`` and ``enb`` to define the node while off: at
   ff_hot those pull-downs' leakage beat the pull-up below about 0.3 V, and on a 20 us ramp
-  ``en_late`` rose at 0.30 V (power switch alone, scratch deck).
+  ``en_late`` rose at 0.30 V (power switch alone, schematic, a scratch ngspice deck).
 - The pull-up straight from vdd, but the hold stacked on ``en_lateb`` so that it let go once
   ``en_late`` was high: at ss_cold ``en_lateb`` sat at 0.1 to 0.15 V while everything was
   mid-rail, so the hold was off when it was needed and ``en_late`` rose at 0.66 V with ``vdd_sw``
-  at 16 % (whole IP). The hold now acts alone and the branch runs while ``en`` is high, about
+  at 16 % (``powerup_en_high``, ``signoff sim``, extracted core). The hold now acts alone and the branch runs while ``en`` is high, about
   2.6 uA at tt.
 - The pull-up gated by ``enb`` with a pull-down on ``enb``, to save standby current: at ff_hot on
-  a 20 us ramp ``en_late`` rose at 0.28 V again (whole IP). The pull-up is always on and nothing
+  a 20 us ramp ``en_late`` rose at 0.28 V again (``powerup_en_high``, ``signoff sim``, extracted core). The pull-up is always on and nothing
   else pulls that node low; an NMOS on ``en`` under the level's NMOS stacks its leakage while
-  disabled, and standby reads 0.695 uA at ff_hot (0.717 uA without it).
+  disabled, and standby reads 0.695 uA at ff_hot (0.717 uA without it; ``standby``, ``signoff sim``,
+  extracted core).
 
 The bench's forcing first opened ideal switches at once as ``vdd_sw`` passed 0.5 V, and the
 ss_cold run stopped on a NaN at that instant (cause under 'Stops on NaN'). The forcing is now a
